@@ -1,0 +1,44 @@
+# majnull
+
+SIGNOFF_CONFIG := signoff/majnull.toml
+COSIM := build/cosim/majnull_cosim.so
+RUN_FOLDER := build/signoff/majnull.sim
+
+.PHONY: all cosim stimulus run test pytest signoff clean
+
+all: cosim
+
+# Build the co-simulated controller for ngspice
+# vlnggen exits 0 even when Verilator fails, so the library itself is checked.
+$(COSIM): rtl/majnull_cosim.v rtl/majnull_ctrl.sv
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	cd $(dir $@) && ngspice vlnggen $(CURDIR)/rtl/majnull_cosim.v $(CURDIR)/rtl/majnull_ctrl.sv > vlnggen.log 2>&1
+	@test -f $@ || { cat $(dir $@)vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }
+
+cosim: $(COSIM)
+
+# Regenerate the receive benches' photocurrent
+stimulus:
+	python3 -m meas.stimulus benches/stimulus
+
+# Calibrate and receive at the typical corner
+run: cosim
+	signoff sim $(SIGNOFF_CONFIG) calibrate --corner tt
+	signoff sim $(SIGNOFF_CONFIG) receive --corner tt
+	python3 -m meas.plot_calibration $(RUN_FOLDER).calibrate/spec/calibrate/tt/calibrate.txt build/calibration.png
+
+pytest:
+	python3 -m pytest -v tests
+
+signoff: cosim
+	@mkdir -p build
+	signoff run $(SIGNOFF_CONFIG) 2>&1 | tee build/signoff.log
+	@echo "--- signoff/pending"
+	@cat signoff/pending
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+test: cosim pytest signoff
+
+clean:
+	rm -rf build

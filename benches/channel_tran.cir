@@ -1,0 +1,45 @@
+* channel fixture for transient benches
+
+* supplies, ramped over 5 us
+vdda vdda 0 pwl(0 0 5u {vdd})
+vddd vddd 0 pwl(0 0 5u {vddd})
+vssa vssa 0 0
+
+* bench currents through their source impedance
+.param iref=2u
+ibias 0 ibias dc 2u
+ribias 0 ibias 100meg
+cibias ibias 0 1p
+iref 0 iref dc {iref}
+riref 0 iref 100meg
+ciref iref 0 1p
+
+* 4 MHz clock from 50 Ohm with 2 ns edges
+vclock clock 0 pulse(0 {vddd} 125n 2n 2n 123n 250n)
+rclock clock clk 50
+cclk clk 0 1p
+
+* reset released at 90 % of VDDA
+vreset reset 0 pwl(0 0 4.5u 0 4.502u {vddd})
+rreset reset rst_n 50
+
+* static pins, from the bench parameters
+vgain3 gain3 0 {vddd*gain_bit3}
+vgain2 gain2 0 {vddd*gain_bit2}
+vgain1 gain1 0 {vddd*gain_bit1}
+vgain0 gain0 0 {vddd*gain_bit0}
+vsense1 sense1 0 {vddd*sense_bit1}
+vsense0 sense0 0 {vddd*sense_bit0}
+vcal_all cal_all 0 {vddd*cal_all_bit}
+
+* photodiode capacitance, cathode at VDDA; each bench adds its current
+cpd in vdda 0.67p
+
+* the channel
+xmajnull in clk rst_n gain3 gain2 gain1 gain0 sense1 sense0 cal_all d3 d2 d1 d0 cal_done
++ ibias iref vdda vssa vddd majnull
+
+* bench timer: microseconds since CAL_DONE rose, as volts on a 1 pF integrator
+bsince 0 since i = v(cal_done) > {vddd/2} ? 1u : 0
+csince since 0 1p
+rsince since 0 1e12

@@ -1,0 +1,30 @@
+majnull noise: input-referred noise current at 100 kOhm and 43 dB
+.include cells/chain.spice
+.include cells/slicer.spice
+.include benches/channel_ac.cir
+
+.control
+set num_threads=1
+alterparam sense100k = 1
+reset
+
+* calibrate the 43 dB state
+.include benches/balance.ctl
+
+* mid-band transimpedance
+ac lin 1 10k 10k
+let transimpedance = mag(v(outp) - v(outn))
+let zt_kohm = transimpedance/1e3
+echo "zt_kohm = $&zt_kohm"
+set ac_plot = $curplot
+
+* output noise, 1 kHz to 10 MHz
+noise v(outp,outn) ipd dec 40 1k 10meg
+setplot noise2
+let in_rms = onoise_total/{$ac_plot}.transimpedance
+let in_rms_na = in_rms*1e9
+let out_rms_mv = onoise_total*1e3
+echo "out_rms_mv = $&out_rms_mv"
+echo "in_rms_na = $&in_rms_na"
+.endc
+.end

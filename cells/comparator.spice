@@ -1,0 +1,53 @@
+* four-input StrongARM comparator
+.subckt comparator inp inn refp refn clk q vdda vssa
+
+* clocked tail
+xtail common clk vssa vssa sg13_lv_nmos w=4u l=0.13u ng=2
+
+* gate isolation
+* The clock edge pulls tens of fC out of each input gate. Equal 40 kOhm resistors keep that
+* charge on the gate for the first nanoseconds, so all four gates drop alike whatever the
+* source capacitance, and the reference keeps its one-for-one weight against the signal.
+xgate_sp gate_sp inp vssa rppd w=0.5u l=77.6u
+xgate_sn gate_sn inn vssa rppd w=0.5u l=77.6u
+xgate_rp gate_rp refp vssa rppd w=0.5u l=77.6u
+xgate_rn gate_rn refn vssa rppd w=0.5u l=77.6u
+
+* signal and reference pairs
+* 8 um2 each gives 1.38 mV of Vth sigma a device, 2.8 mV for the four.
+xsig_p left gate_sp common vssa sg13_lv_nmos w=8u l=1u ng=2
+xsig_n right gate_sn common vssa sg13_lv_nmos w=8u l=1u ng=2
+xref_p right gate_rp common vssa sg13_lv_nmos w=8u l=1u ng=2
+xref_n left gate_rn common vssa sg13_lv_nmos w=8u l=1u ng=2
+
+* cross-coupled latch
+xlatch_n1 out_l out_r left vssa sg13_lv_nmos w=2u l=0.5u
+xlatch_n2 out_r out_l right vssa sg13_lv_nmos w=2u l=0.5u
+xlatch_p1 out_l out_r vdda vdda sg13_lv_pmos w=2u l=0.5u
+xlatch_p2 out_r out_l vdda vdda sg13_lv_pmos w=2u l=0.5u
+
+* precharge while clk is low
+xreset_l out_l clk vdda vdda sg13_lv_pmos w=1u l=0.13u
+xreset_r out_r clk vdda vdda sg13_lv_pmos w=1u l=0.13u
+xreset_left left clk vdda vdda sg13_lv_pmos w=1u l=0.13u
+xreset_right right clk vdda vdda sg13_lv_pmos w=1u l=0.13u
+
+* metastability filter
+* Near balance both outputs sag to mid-supply together. Each filter side is an inverter that
+* takes its supply from the opposite output, so set or reset rises only once the outputs have
+* split by a pMOS threshold, and the SR latch never sees both at once.
+xfilter_lp set out_l out_r vdda sg13_lv_pmos w=1u l=0.13u
+xfilter_ln set out_l vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+xfilter_rp reset out_r out_l vdda sg13_lv_pmos w=1u l=0.13u
+xfilter_rn reset out_r vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+
+* NOR SR latch
+xnor_q_p1 q_p q_bar vdda vdda sg13_lv_pmos w=1u l=0.13u
+xnor_q_p2 q reset q_p vdda sg13_lv_pmos w=1u l=0.13u
+xnor_q_n1 q q_bar vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+xnor_q_n2 q reset vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+xnor_qb_p1 q_bar_p q vdda vdda sg13_lv_pmos w=1u l=0.13u
+xnor_qb_p2 q_bar set q_bar_p vdda sg13_lv_pmos w=1u l=0.13u
+xnor_qb_n1 q_bar q vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+xnor_qb_n2 q_bar set vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+.ends

@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, each time by readers who had no part in it and
+worked concrete cases by hand. The first review's findings changed the plan before any circuit was
+drawn. The second review's cases arrived with the first cut and were checked against it. The table
+keeps every case that held for the plan, the fix that went in, and the test or run that covers it
+with its state at the last CI run.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - 1
+     - The ambient sink's error never reaches calibration. 5 nA of error at 100 kOhm is 500 uV at
+       IN, 71 mV at the slicer, and the residual read with the sink off at 1 kOhm carries the
+       ambient's 100 uV.
+     - high
+     - The sink is on at every setting, mirrored from IBIAS through a long-L cascoded mirror, and
+       the residual is read at 1 kOhm with the sink on.
+     - Row ``sink_error`` (bias bench, at most 1 nA, every corner), rows ``receive`` and
+       ``receive_noisy``, and the calibrate bench's read at 1 kOhm. STATE_1
+   * - 2
+     - With a constant IBIAS the chain gain moves 4.6 dB down at fast_hot and 2.6 dB up at
+       slow_cold, so the fixed data threshold loses ones or zeros.
+     - high
+     - A replica-bias servo sets every tail so that a replica device's gm equals 1/R_ref; each
+       stage's gain becomes a ratio of rppd resistors.
+     - Rows ``servo_stability``, ``bias_startup`` and ``gain_43db`` (within 1 dB of 43 dB at every
+       corner), and ``receive`` at every corner. STATE_2
+   * - 3
+     - The data comparator's threshold is scaled by the ratio of its pairs' gm, and its own offset
+       is never calibrated.
+     - medium
+     - The ladder hangs from a replica of the 3 dB stage's load, so its taps straddle the chain
+       output's common mode, and the comparators are sized for 3 mV of offset sigma.
+     - Rows ``threshold_*`` (slicer bench, every corner). The offset sigma from 30 instances
+       waits for the model bench. STATE_3
+   * - 4
+     - Calibration noise at the comparator is 5 to 9 mV rms at 43 dB, and single reads on PGA2
+       and PGA3 cannot be undone by later votes.
+     - high
+     - Single-shot successive approximation on the LNA, PGA1 and PGA2; an early-stopping majority
+       of at most nine reads on PGA3 to PGA6, inside 160 cycles.
+     - Row ``calibration_cycles``; the controller's Icarus testbench (alternating decisions take
+       159 cycles); row ``offset_at_comparator`` and ``logic_bench`` wait for the model.
+       STATE_4
+   * - 5
+     - Seven 9 MHz stages give 2.9 MHz, not 3.3 MHz, and poles far above 13 MHz raise the noise.
+     - medium
+     - Each stage's pole is 10.5 to 13 MHz at tt and at least 9.5 MHz everywhere, set with a
+       cap_cmim where needed; select switches are part of each sense value.
+     - Rows ``stage_pole_typical``, ``stage_pole`` and ``bandwidth``. The extracted core is not
+       drawn yet. STATE_5
+   * - 6
+     - A noiseless transient leaves a residual near one trim unit, so the model agrees with it
+       even with every trim step 30 % wrong.
+     - medium
+     - The calibrate bench prints the 21 code bits and each stage's trim step for the model to
+       reproduce within 10 %.
+     - The calibrate bench prints ``code0`` to ``code6`` and ``trim_step_mv``. The comparison
+       waits for the model. STATE_6
+   * - 7
+     - A static model in the logic bench cannot catch a controller that reads the comparator in
+       the cycle after a bit changes.
+     - medium
+     - The bench's model is clocked: the decision is latched at the previous edge and the stages
+       settle with their time constants.
+     - The controller's Icarus testbench decides on codes two edges old and fails a copy that
+       reads one cycle early. The cocotb ``logic_bench`` and its planted fault wait for the
+       model. STATE_7
+   * - 8
+     - receive_noisy is the longest run, and whole-chain transients could take 11 to 56 minutes.
+     - medium
+     - CPU time per clock cycle measured first and every transient budgeted from it;
+       receive_noisy calibrates one state and runs exactly 64 bits.
+     - CPU table in the README. STATE_8
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - 1
+     - Calibration can start before the bias has settled: released at 90 % of VDDA, the first
+       decisions see tails still off and store wrong codes.
+     - high
+     - The controller waits 100 clock cycles (25 us) after reset before its first trim, outside
+       the 160-cycle count. The calibrate and receive benches release RST_N at 90 % of VDDA.
+     - The controller's testbench checks the wait; row ``bias_startup`` bounds the settling at
+       20 us, inside the wait. STATE_R1
+   * - 2
+     - Pooling all 2,400 residuals in one percentile lets over 10 % of chips fail in the 43 dB
+       state while the figure passes.
+     - high
+     - For each draw the worst residual over the twelve states is taken, and the 99th percentile
+       is over those 200 values.
+     - The rule stands in the pending row of ``offset_at_comparator`` until the model is built.
+   * - 3
+     - The vote has no maximum length, and the noiseless count passes while noisy calibrations
+       overrun 160 cycles.
+     - medium
+     - Each vote stops at nine reads and takes the majority; the worst case is 159 cycles.
+     - The controller's testbench: alternating decisions take exactly 159 cycles and random
+       flips stay below 160. ``logic_bench`` with 8 mV rms of comparator noise waits for the
+       model. STATE_R3
+   * - 4
+     - Photocurrent during calibration crosses the short switch and is stored as offset (64 uV on
+       average at 1 kOhm against 60 uV).
+     - medium
+     - Matched series switches between the sense nodes and the LNA gates. During calibration the
+       IN one is open and the short ties the positive gate to REF, so no photocurrent reaches
+       the short.
+     - The calibrate bench keeps 1.4 uA of signal on IN through calibration; row
+       ``offset_residual``. STATE_R4

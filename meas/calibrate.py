@@ -1,0 +1,143 @@
+"""Calibration figures from the calibrate bench's record"""
+import numpy as np
+
+from meas import signals, wrdata
+from meas.wrdata import MeasureError
+
+CLOCK_PERIOD = 250e-9
+STAGES = 7
+SETTLE_CYCLES = 2
+
+# the bench's photocurrent ramp, timed from CAL_DONE
+RAMP_DELAY = 2e-6
+RAMP_TIME = 12.5e-6
+STAGE_NODES = [("xmajnull.xchain.xcore.midp", "xmajnull.xchain.xcore.midn")] + [
+    (f"xmajnull.xchain.s{stage}p", f"xmajnull.xchain.s{stage}n") for stage in range(1, 6)
+] + [("xmajnull.outp", "xmajnull.outn")]
+
+
+def control_name(stage, crossbar):
+    return f"xmajnull.c{stage}x{crossbar}"
+
+
+def codes_from_controls(x1, x2, x3):
+    """Codes rebuilt from crossbar controls given as 0 or 1: x1 = b2^b1, x2 = b1^b0, x3 = b0."""
+    x1, x2, x3 = (np.asarray(value, dtype=int) for value in (x1, x2, x3))
+    b0 = x3
+    b1 = x2 ^ b0
+    b2 = x1 ^ b1
+    return 4 * b2 + 2 * b1 + b0
+
+
+def logic_levels(values, high):
+    # refuse a control caught between levels
+    values = np.asarray(values, dtype=float)
+    levels = values > high / 2
+    settled = (values < 0.1 * high) | (values > 0.9 * high)
+    return levels.astype(int), settled
+
+
+def cycles(time, busy, done, high, period=CLOCK_PERIOD):
+    """Clock cycles from cal_busy rising to cal_done rising."""
+    start = signals.first_crossing(time, busy, high / 2)
+    end = signals.first_crossing(time, done, high / 2)
+    if end <= start:
+        raise MeasureError("cal_done rose before cal_busy")
+    return round((end - start) / period), end
+
+
+def stage_codes(columns, at_index, high, settled_only=True):
+    """Each stage's code from its crossbar controls; transitions pass only with settled_only off."""
+    codes = []
+    for stage in range(STAGES):
+        bits = []
+        for crossbar in (1, 2, 3):
+            levels, settled = logic_levels(columns[control_name(stage, crossbar)][at_index], high)
+            if settled_only and not np.all(settled):
+                raise MeasureError(f"stage {stage} control x{crossbar} is not at a logic level")
+            bits.append(levels)
+        codes.append(codes_from_controls(*bits))
+    return codes
+
+
+def trim_step(time, output, codes, clock_edges, window):
+    """Least-squares slope of a stage's settled output against its own code, in V per code."""
+    start, end = window
+    edges = clock_edges[(clock_edges > start) & (clock_edges < end)]
+    if edges.size == 0:
+        raise MeasureError("no clock edge in the stage's window")
+    probe = edges - 5e-9
+    code_at = np.interp(probe, time, codes)
+    change = np.interp(probe - SETTLE_CYCLES * CLOCK_PERIOD, time, codes)
+    settled = np.abs(code_at - change) < 0.5
+    x = np.rint(code_at[settled])
+    y = signals.sample(time, output, probe[settled])
+    if np.unique(x).size < 2:
+        raise MeasureError("a stage's window holds fewer than two settled codes")
+    slope, _ = np.polyfit(x, y, 1)
+    return slope
+
+
+def residual(time, d1, vin, vref, clock_edges, high, ramp_start, ramp_end):
+    """V(IN) - V(REF) at the clock edge where the centre comparator first decides high."""
+    inside = (time >= ramp_start) & (time <= ramp_end)
+    if not np.any(inside):
+        raise MeasureError("the record does not cover the ramp")
+    if signals.sample(time, d1, ramp_start)[0] > high / 2:
+        raise MeasureError("the centre comparator is already high when the ramp starts")
+    flip = signals.first_crossing(time, d1, high / 2, rising=True, after=ramp_start)
+    if flip > ramp_end:
+        raise MeasureError("the centre comparator never flips during the ramp")
+    decided = clock_edges[clock_edges < flip]
+    if decided.size == 0 or decided[-1] < ramp_start:
+        raise MeasureError("no clock edge between the ramp start and the flip")
+    edge = decided[-1]
+    difference = signals.sample(time, np.asarray(vin) - np.asarray(vref), edge)[0]
+    return difference
+
+
+def main():
+    folder = wrdata.run_dir()
+    print(f"reading {folder / 'calibrate.txt'}", flush=True)
+    names = ["time", "clk", "xmajnull.cal_busy", "cal_done", "d1", "in", "xmajnull.xchain.ref",
+             "vddd"]
+    names += [control_name(stage, crossbar) for stage in range(STAGES) for crossbar in (1, 2, 3)]
+    names += [node for pair in STAGE_NODES for node in pair]
+    columns = wrdata.read(folder / "calibrate.txt", required=names)
+    time = columns["time"]
+    high = float(columns["vddd"][-1])
+
+    count, done_time = cycles(time, columns["xmajnull.cal_busy"], columns["cal_done"], high)
+    ramp_start = done_time + RAMP_DELAY
+    ramp_end = ramp_start + RAMP_TIME
+    wrdata.emit("cycles", count)
+
+    final = stage_codes(columns, -1, high)
+    for stage, code in enumerate(final):
+        wrdata.emit(f"code{stage}", int(code))
+
+    # trim step of each stage during its own search
+    edges = signals.crossings(time, columns["clk"], high / 2, rising=True)
+    codes = stage_codes(columns, slice(None), high, settled_only=False)
+    busy_start = signals.first_crossing(time, columns["xmajnull.cal_busy"], high / 2)
+    for stage, (positive, negative) in enumerate(STAGE_NODES):
+        changes = time[np.nonzero(np.diff(codes[stage]))[0] + 1]
+        changes = changes[changes >= busy_start - CLOCK_PERIOD]
+        if changes.size == 0:
+            raise MeasureError(f"stage {stage} code never changed during calibration")
+        window = (changes[0] - CLOCK_PERIOD, changes[-1] + (SETTLE_CYCLES + 1.5) * CLOCK_PERIOD)
+        output = columns[positive] - columns[negative]
+        step = trim_step(time, output, codes[stage], edges, window)
+        wrdata.emit("trim_step_mv", step * 1e3)
+
+    offset = residual(time, columns["d1"], columns["in"], columns["xmajnull.xchain.ref"],
+                      edges, high, ramp_start, ramp_end)
+    wrdata.emit("residual_signed_uv", offset * 1e6)
+    wrdata.emit("residual_uv", abs(offset) * 1e6)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        raise SystemExit(f"calibrate: {error}")

@@ -1,0 +1,60 @@
+"""Bit errors of a receive record"""
+import argparse
+
+import numpy as np
+
+from meas import signals, stimulus, wrdata
+from meas.wrdata import MeasureError
+
+# sample each chip late, after the chain has settled
+SAMPLE_DELAY = 0.8
+
+
+def decode(time, data, high, start, count, bit_time=stimulus.BIT_TIME):
+    """Manchester bits from the data comparator: on then off is a 1, off then on a 0, else None."""
+    chip_time = bit_time / 2
+    end = start + count * bit_time
+    if time[0] > start or time[-1] < end:
+        raise MeasureError("the record does not cover every bit")
+    at = start + (np.arange(2 * count) + SAMPLE_DELAY) * chip_time
+    chips = signals.sample(time, data, at) > high / 2
+    bits = []
+    for first, second in zip(chips[0::2], chips[1::2]):
+        bits.append(None if first == second else int(first))
+    return bits
+
+
+def bit_errors(received, sent):
+    if len(received) != len(sent):
+        raise MeasureError("received and sent bit counts differ")
+    return sum(1 for got, expected in zip(received, sent) if got != expected)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(stimulus.RECORDS))
+    arguments = parser.parse_args()
+
+    count, _ = stimulus.RECORDS[arguments.bench]
+    folder = wrdata.run_dir()
+    print(f"reading {folder / (arguments.bench + '.txt')}", flush=True)
+    columns = wrdata.read(folder / f"{arguments.bench}.txt",
+                          required=["time", "d2", "cal_done", "vddd"])
+    time = columns["time"]
+    high = float(columns["vddd"][-1])
+
+    done = signals.first_crossing(time, columns["cal_done"], high / 2)
+    start = done + stimulus.RECORD_DELAY
+    print(f"calibration done at {done * 1e6:.2f} us", flush=True)
+
+    received = decode(time, columns["d2"], high, start, count)
+    errors = bit_errors(received, stimulus.prbs7(count))
+    print(f"compared {count} bits", flush=True)
+    wrdata.emit("bit_errors", errors)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        raise SystemExit(f"receive: {error}")

@@ -1,0 +1,123 @@
+// Offset calibration controller
+
+module majnull_ctrl (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        centre,
+    input  logic [3:0]  gain,
+    input  logic [1:0]  sense,
+    // Accepted for the twelve-state store, unused while one code set is kept
+    /* verilator lint_off UNUSEDSIGNAL */
+    input  logic        cal_all,
+    /* verilator lint_on UNUSEDSIGNAL */
+    output logic [20:0] trim,
+    output logic [20:0] crossbar,
+    output logic [5:0]  gain_high,
+    output logic        sel_1k,
+    output logic        sel_10k,
+    output logic        sel_100k,
+    output logic        in_on,
+    output logic        short_on,
+    output logic        cal_done,
+    output logic        cal_busy
+);
+
+    localparam int WaitCycles = 100;
+    localparam int SettleCycles = 2;
+    localparam int SingleStages = 3;
+    localparam int LastStage = 6;
+    localparam int MaxReads = 9;
+    localparam int Lead = 3;
+
+    logic [6:0]        wait_count;
+    logic [1:0]        settle_count;
+    logic [2:0]        stage;
+    logic [1:0]        bit_index;
+    logic [3:0]        reads;
+    logic signed [2:0] lead;
+
+    logic [4:0]        trim_index;
+    logic [3:0]        reads_next;
+    logic signed [2:0] lead_next;
+    logic              decide;
+    logic              above;
+    logic [3:0]        gain_state;
+
+    // Tally this read
+    assign trim_index = 5'(3 * stage) + 5'(bit_index);
+    assign reads_next = reads + 4'd1;
+    assign lead_next = centre ? lead + 3'sd1 : lead - 3'sd1;
+    assign above = lead_next > 3'sd0;
+    assign decide = (stage < 3'(SingleStages)) || (reads_next == 4'(MaxReads))
+                    || (lead_next == 3'(Lead)) || (lead_next == -3'(Lead));
+
+    // Sequence the search
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            wait_count <= '0;
+            settle_count <= '0;
+            stage <= '0;
+            bit_index <= 2'd2;
+            reads <= '0;
+            lead <= '0;
+            trim <= {7{3'b100}};
+            cal_busy <= 1'b0;
+            cal_done <= 1'b0;
+        end else if (!cal_busy && !cal_done) begin
+            if (wait_count == 7'(WaitCycles - 1)) begin
+                cal_busy <= 1'b1;
+                settle_count <= 2'(SettleCycles);
+            end else begin
+                wait_count <= wait_count + 7'd1;
+            end
+        end else if (cal_busy) begin
+            if (settle_count != 2'd0) begin
+                settle_count <= settle_count - 2'd1;
+            end else if (!decide) begin
+                reads <= reads_next;
+                lead <= lead_next;
+            end else begin
+                // Clear the bit on an output above zero, then set the next one
+                if (above)
+                    trim[trim_index] <= 1'b0;
+                if (bit_index != 2'd0)
+                    trim[trim_index - 5'd1] <= 1'b1;
+
+                reads <= '0;
+                lead <= '0;
+                settle_count <= 2'(SettleCycles);
+
+                if (bit_index != 2'd0) begin
+                    bit_index <= bit_index - 2'd1;
+                end else if (stage != 3'(LastStage)) begin
+                    bit_index <= 2'd2;
+                    stage <= stage + 3'd1;
+                end else begin
+                    cal_busy <= 1'b0;
+                    cal_done <= 1'b1;
+                end
+            end
+        end
+    end
+
+    // Map each code onto its three crossbars
+    // The crossbars swap the legs below them, so each control is a difference of code bits.
+    for (genvar index = 0; index < 7; index++) begin : gen_crossbar
+        assign crossbar[3*index]   = trim[3*index];
+        assign crossbar[3*index+1] = trim[3*index+1] ^ trim[3*index];
+        assign crossbar[3*index+2] = trim[3*index+2] ^ trim[3*index+1];
+    end
+
+    // Decode the gain state
+    assign gain_state = (gain > 4'd11) ? 4'd11 : gain;
+    assign gain_high[4:0] = ~(5'b11111 << gain_state[3:1]);
+    assign gain_high[5] = gain_state[0];
+
+    // Select sense and input
+    assign sel_1k = !cal_done || sense == 2'd0;
+    assign sel_10k = cal_done && sense == 2'd1;
+    assign sel_100k = cal_done && sense[1];
+    assign in_on = cal_done;
+    assign short_on = !cal_done;
+
+endmodule

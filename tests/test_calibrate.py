@@ -1,0 +1,108 @@
+import numpy as np
+import pytest
+
+from meas import calibrate
+from meas.wrdata import MeasureError
+
+PERIOD = calibrate.CLOCK_PERIOD
+
+
+def controls_of(code):
+    b2, b1, b0 = (code >> 2) & 1, (code >> 1) & 1, code & 1
+    return b2 ^ b1, b1 ^ b0, b0
+
+
+def test_codes_round_trip_through_crossbars():
+    for code in range(8):
+        assert calibrate.codes_from_controls(*controls_of(code)) == code
+    assert calibrate.codes_from_controls(1, 0, 0) == 4
+    assert calibrate.codes_from_controls(0, 1, 1) == 1
+
+
+def step(time, at, low, high):
+    return np.where(time >= at, high, low)
+
+
+def test_cycles_from_busy_to_done():
+    time = np.linspace(0, 40e-6, 40001)
+    busy = step(time, 1e-6, 0.0, 1.2)
+    done = step(time, 1e-6 + 87 * PERIOD, 0.0, 1.2)
+    count, end = calibrate.cycles(time, busy, done, 1.2)
+    assert count == 87
+    assert end == pytest.approx(1e-6 + 87 * PERIOD, abs=2e-9)
+
+
+def test_cycles_refuse_done_before_busy():
+    time = np.linspace(0, 40e-6, 4001)
+    with pytest.raises(MeasureError):
+        calibrate.cycles(time, step(time, 20e-6, 0, 1.2), step(time, 5e-6, 0, 1.2), 1.2)
+
+
+def test_cycles_refuse_missing_done():
+    time = np.linspace(0, 40e-6, 4001)
+    with pytest.raises(MeasureError):
+        calibrate.cycles(time, step(time, 5e-6, 0, 1.2), np.zeros_like(time), 1.2)
+
+
+def search_record(slope):
+    # a stage whose output follows its code with a 30 ns settling tail
+    time = np.linspace(0, 4e-6, 40001)
+    changes = [(0.0, 4), (3 * PERIOD, 6), (6 * PERIOD, 5), (9 * PERIOD, 5)]
+    codes = np.zeros_like(time)
+    for at, code in changes:
+        codes[time >= at] = code
+    output = 0.010 + slope * codes
+    settle = np.exp(-np.maximum(time - 3 * PERIOD, 0) / 30e-9) * (time >= 3 * PERIOD)
+    output = output - 0.002 * settle
+    edges = np.arange(PERIOD / 2, 4e-6, PERIOD)
+    return time, output, codes, edges
+
+
+@pytest.mark.parametrize("slope", [3e-3, -3e-3, 1.5e-3])
+def test_trim_step_known_slope(slope):
+    time, output, codes, edges = search_record(slope)
+    assert calibrate.trim_step(time, output, codes, edges, (0, 4e-6)) == pytest.approx(slope, rel=1e-3)
+
+
+def test_trim_step_needs_two_codes():
+    time, output, codes, edges = search_record(3e-3)
+    with pytest.raises(MeasureError):
+        calibrate.trim_step(time, output, np.full_like(codes, 4), edges, (0, 4e-6))
+
+
+def residual_record(offset):
+    # the comparator decides high at the first edge where V(IN) - V(REF) passes the offset
+    time = np.linspace(0, 30e-6, 30001)
+    ramp_start, ramp_end = 5e-6, 25e-6
+    vin = 0.7 + np.clip((time - ramp_start) / (ramp_end - ramp_start), 0, 1) * 250e-6 - 100e-6
+    vref = np.full_like(time, 0.7)
+    edges = np.arange(PERIOD / 2, 30e-6, PERIOD)
+    decided = edges[np.interp(edges, time, vin - vref) > offset]
+    d1 = np.where(time > decided[0] + 10e-9, 1.2, 0.0)
+    return time, d1, vin, vref, edges, ramp_start, ramp_end
+
+
+@pytest.mark.parametrize("offset", [20e-6, -40e-6])
+def test_residual_known_offset(offset):
+    time, d1, vin, vref, edges, start, end = residual_record(offset)
+    value = calibrate.residual(time, d1, vin, vref, edges, 1.2, start, end)
+    # the edge-sampled value lies within one clock step of ramp above the offset
+    assert offset < value <= offset + 250e-6 / (end - start) * PERIOD + 1e-9
+
+
+def test_residual_refuses_comparator_high_at_start():
+    time, d1, vin, vref, edges, start, end = residual_record(20e-6)
+    with pytest.raises(MeasureError):
+        calibrate.residual(time, np.full_like(d1, 1.2), vin, vref, edges, 1.2, start, end)
+
+
+def test_residual_refuses_no_flip():
+    time, d1, vin, vref, edges, start, end = residual_record(20e-6)
+    with pytest.raises(MeasureError):
+        calibrate.residual(time, np.zeros_like(d1), vin, vref, edges, 1.2, start, end)
+
+
+def test_main_fails_without_table(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        calibrate.main()
