@@ -13,9 +13,9 @@ xtail source vtail vssa vssa sg13_lv_nmos w=18u l=2u ng=9
 * trim, +/-30 mV at the output with 286 Ohm units
 xtrim vdda legp legn x1 x1b x2 x2b x3 x3b vdda vssa trim lunit=0.84u wswitch=16u
 
-* loads, 12.9 kOhm a leg with the trim's mean for 10 dB
-xrloadp legp outp vssa rppd w=1u l=44.3u
-xrloadn legn outn vssa rppd w=1u l=44.3u
+* loads, 13.6 kOhm a leg with the trim's mean for 10 dB
+xrloadp legp outp vssa rppd w=1u l=46.9u
+xrloadn legn outn vssa rppd w=1u l=46.9u
 
 * pole near 12 MHz with the next stage
 xcload outp outn cap_cmim w=19u l=19u

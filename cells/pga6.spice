@@ -10,10 +10,11 @@ xrcm vdda top vssa rppd w=1u l=79.8u
 xtrim top legp legn x1 x1b x2 x2b x3 x3b vdda vssa trim lunit={lunit} wswitch=8u
 
 * loads for a gain of 2
-* The leg is 1.12 R_ref because the pair's output resistance takes 12 % of the gain. Each load
+* The leg is 1.17 R_ref because the pair's output resistance takes 12 % of the gain and the
+* servo's long replica sets gm 4 % low. Each load
 * gives up the length that its trim's mean adds, so every stage has the same leg.
-xrloadp legp outp vssa rppd w=1u l={128.5u-3.5*lunit}
-xrloadn legn outn vssa rppd w=1u l={128.5u-3.5*lunit}
+xrloadp legp outp vssa rppd w=1u l={134.5u-3.5*lunit}
+xrloadn legn outn vssa rppd w=1u l={134.5u-3.5*lunit}
 
 * input pair, two fingers of the replica device
 xm1 outn inp source vssa sg13_lv_nmos w=4u l=1u ng=2
@@ -23,12 +24,12 @@ xm2 outp inn source vssa sg13_lv_nmos w=4u l=1u ng=2
 xtail source vtail vssa vssa sg13_lv_nmos w=4u l=2u ng=2
 
 * load shunt
-* Twice the leg's working load (R_L with the pair's output resistance, 30 kOhm) across the
+* Twice the leg's working load (R_L with the pair's output resistance, 31 kOhm) across the
 * outputs halves the gain. The switch sits at the middle, where it sees only common mode and a
 * full gate drive.
-xrshuntp outp shuntp vssa rppd w=1u l=115.8u
+xrshuntp outp shuntp vssa rppd w=1u l=121u
 xshunt shuntp g shuntn vdda sg13_lv_pmos w=2u l=0.13u
-xrshuntn shuntn outn vssa rppd w=1u l=115.8u
+xrshuntn shuntn outn vssa rppd w=1u l=121u
 
 * pole near 12 MHz with the next stage
 xcload outp outn cap_cmim w=10.7u l=10.7u
