@@ -17,8 +17,8 @@ bpd vdda in i = v(since) < 1 ? 1.5u : (v(since) < 2 ? 0 : min(v(since) - 2, 12.5
 .control
 set num_threads=1
 
-* Gear integration: the trapezoidal rule stalls on the bias input node after the supply ramp.
-option method=gear
+* tighten reltol: at the default the solver stalls at random clock edges in this channel
+option reltol=1e-4
 save v(clk) v(xmajnull.cal_busy) v(cal_done) v(d1) v(in) v(xmajnull.xchain.ref) v(vddd) v(since)
 + v(xmajnull.c0x1) v(xmajnull.c0x2) v(xmajnull.c0x3) v(xmajnull.c1x1) v(xmajnull.c1x2)
 + v(xmajnull.c1x3) v(xmajnull.c2x1) v(xmajnull.c2x2) v(xmajnull.c2x3) v(xmajnull.c3x1)

@@ -16,13 +16,13 @@ majnull receive_noisy: 64 PRBS7 bits with 1.8 nA rms of input noise
 * Gaussian steps held for 50 ns, in nA as volts. 2.05 nA puts 1.8 nA rms between 0 and 10 MHz,
 * the rest lies above the chain's band. trrandom repeats with the run's seed.
 vnoise noise 0 dc 0 trrandom(2 50n 0 2.05 0)
-bnoise vdda in i = v(since) > 2 & v(since) < 130 ? v(noise)*1n : 0
+bnoise vdda in i = v(since) > 2 && v(since) < 130 ? v(noise)*1n : 0
 
 .control
 set num_threads=1
 
-* Gear integration: the trapezoidal rule stalls on the bias input node after the supply ramp.
-option method=gear
+* tighten reltol: at the default the solver stalls at random clock edges in this channel
+option reltol=1e-4
 save v(clk) v(d2) v(cal_done) v(vddd) v(since) v(in) v(xmajnull.outp) v(xmajnull.outn)
 stop when v(since) > 130.5
 tran 2n 250u 0 20n

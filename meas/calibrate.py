@@ -125,7 +125,9 @@ def main():
         changes = changes[changes >= busy_start - CLOCK_PERIOD]
         if changes.size == 0:
             raise MeasureError(f"stage {stage} code never changed during calibration")
-        window = (changes[0] - CLOCK_PERIOD, changes[-1] + (SETTLE_CYCLES + 1.5) * CLOCK_PERIOD)
+        # end the window at CAL_DONE, where the input switches from REF to IN
+        window = (changes[0] - CLOCK_PERIOD,
+                  min(changes[-1] + (SETTLE_CYCLES + 1.5) * CLOCK_PERIOD, done_time))
         output = columns[positive] - columns[negative]
         step = trim_step(time, output, codes[stage], edges, window)
         wrdata.emit("trim_step_mv", step * 1e3)

@@ -64,6 +64,13 @@ def test_trim_step_known_slope(slope):
     assert calibrate.trim_step(time, output, codes, edges, (0, 4e-6)) == pytest.approx(slope, rel=1e-3)
 
 
+def test_trim_step_ignores_edges_after_the_window():
+    # a jump after the window, like the input switching at CAL_DONE, must not bend the slope
+    time, output, codes, edges = search_record(3e-3)
+    output = output + np.where(time > 3.2e-6, 0.2, 0.0)
+    assert calibrate.trim_step(time, output, codes, edges, (0, 3.2e-6)) == pytest.approx(3e-3, rel=1e-3)
+
+
 def test_trim_step_needs_two_codes():
     time, output, codes, edges = search_record(3e-3)
     with pytest.raises(MeasureError):
