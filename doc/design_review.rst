@@ -27,7 +27,7 @@ First review
      - The sink is on at every setting, mirrored from IBIAS through a long-L cascoded mirror, and
        the residual is read at 1 kOhm with the sink on.
      - Row ``sink_error`` (bias bench, at most 1 nA, every corner), rows ``receive`` and
-       ``receive_noisy``, and the calibrate bench's read at 1 kOhm. STATE_1
+       ``receive_noisy``, and the calibrate bench's read at 1 kOhm. Met: 0.16 to 0.39 nA. Under mismatch (8 samples of the bias bench, outside CI) the sink spreads to 5.8 nA, which the mismatch step must mend.
    * - 2
      - With a constant IBIAS the chain gain moves 4.6 dB down at fast_hot and 2.6 dB up at
        slow_cold, so the fixed data threshold loses ones or zeros.
@@ -35,7 +35,7 @@ First review
      - A replica-bias servo sets every tail so that a replica device's gm equals 1/R_ref; each
        stage's gain becomes a ratio of rppd resistors.
      - Rows ``servo_stability``, ``bias_startup`` and ``gain_43db`` (within 1 dB of 43 dB at every
-       corner), and ``receive`` at every corner. STATE_2
+       corner), and ``receive`` at every corner. Met: 42.36 to 43.64 dB, phase margin 71.7 to 74.9 degrees, start-up 2.4 to 4.8 us. Receive at tt stopped in the solver; see the pending list.
    * - 3
      - The data comparator's threshold is scaled by the ratio of its pairs' gm, and its own offset
        is never calibrated.
@@ -43,7 +43,7 @@ First review
      - The ladder hangs from a replica of the 3 dB stage's load, so its taps straddle the chain
        output's common mode, and the comparators are sized for 3 mV of offset sigma.
      - Rows ``threshold_*`` (slicer bench, every corner). The offset sigma from 30 instances
-       waits for the model bench. STATE_3
+       waits for the model bench. Open: fast_hot gives -46.0, -0.1, 91.8 and 185.6 mV; at tt and slow_cold the bench refuses the data comparator's 1 mV memory. Offset sigma is about 7 mV against 3 mV.
    * - 4
      - Calibration noise at the comparator is 5 to 9 mV rms at 43 dB, and single reads on PGA2
        and PGA3 cannot be undone by later votes.
@@ -52,14 +52,14 @@ First review
        of at most nine reads on PGA3 to PGA6, inside 160 cycles.
      - Row ``calibration_cycles``; the controller's Icarus testbench (alternating decisions take
        159 cycles); row ``offset_at_comparator`` and ``logic_bench`` wait for the model.
-       STATE_4
+       Five of six calibrate runs take 87 cycles; the sixth stopped in the solver. Model rows pending.
    * - 5
      - Seven 9 MHz stages give 2.9 MHz, not 3.3 MHz, and poles far above 13 MHz raise the noise.
      - medium
      - Each stage's pole is 10.5 to 13 MHz at tt and at least 9.5 MHz everywhere, set with a
        cap_cmim where needed; select switches are part of each sense value.
      - Rows ``stage_pole_typical``, ``stage_pole`` and ``bandwidth``. The extracted core is not
-       drawn yet. STATE_5
+       drawn yet. Met on the schematic: poles 11.6 to 12.1 MHz at tt and at least 9.71 MHz at slow_cold; bandwidth 3.16 to 4.29 MHz.
    * - 6
      - A noiseless transient leaves a residual near one trim unit, so the model agrees with it
        even with every trim step 30 % wrong.
@@ -67,7 +67,7 @@ First review
      - The calibrate bench prints the 21 code bits and each stage's trim step for the model to
        reproduce within 10 %.
      - The calibrate bench prints ``code0`` to ``code6`` and ``trim_step_mv``. The comparison
-       waits for the model. STATE_6
+       waits for the model. Printed: trim steps 6.1 to 9.2 mV at the LNA's output down to 1.3 to 2.3 mV at the last stage's. Model comparison pending.
    * - 7
      - A static model in the logic bench cannot catch a controller that reads the comparator in
        the cycle after a bit changes.
@@ -76,13 +76,13 @@ First review
        settle with their time constants.
      - The controller's Icarus testbench decides on codes two edges old and fails a copy that
        reads one cycle early. The cocotb ``logic_bench`` and its planted fault wait for the
-       model. STATE_7
+       model. The Icarus testbench part passes; the cocotb part is pending.
    * - 8
      - receive_noisy is the longest run, and whole-chain transients could take 11 to 56 minutes.
      - medium
      - CPU time per clock cycle measured first and every transient budgeted from it;
        receive_noisy calibrates one state and runs exactly 64 bits.
-     - CPU table in the README. STATE_8
+     - CPU table in the README. Measured: about 6 s of wall time per clock cycle; see the README's CPU table.
 
 Second review
 -------------
@@ -103,7 +103,7 @@ Second review
      - The controller waits 100 clock cycles (25 us) after reset before its first trim, outside
        the 160-cycle count. The calibrate and receive benches release RST_N at 90 % of VDDA.
      - The controller's testbench checks the wait; row ``bias_startup`` bounds the settling at
-       20 us, inside the wait. STATE_R1
+       20 us, inside the wait. Fixed. Start-up settles in 2.4 to 4.8 us against the 25 us wait.
    * - 2
      - Pooling all 2,400 residuals in one percentile lets over 10 % of chips fail in the 43 dB
        state while the figure passes.
@@ -118,7 +118,7 @@ Second review
      - Each vote stops at nine reads and takes the majority; the worst case is 159 cycles.
      - The controller's testbench: alternating decisions take exactly 159 cycles and random
        flips stay below 160. ``logic_bench`` with 8 mV rms of comparator noise waits for the
-       model. STATE_R3
+       model. Fixed in the controller; the noisy logic bench is pending.
    * - 4
      - Photocurrent during calibration crosses the short switch and is stored as offset (64 uV on
        average at 1 kOhm against 60 uV).
@@ -127,4 +127,4 @@ Second review
        IN one is open and the short ties the positive gate to REF, so no photocurrent reaches
        the short.
      - The calibrate bench keeps 1.4 uA of signal on IN through calibration; row
-       ``offset_residual``. STATE_R4
+       ``offset_residual``. Fixed for the short switch. The residual still shares one sign in every run (19 to 52 uV), likely from VB moving under the light; open.

@@ -74,3 +74,48 @@ Figures come from schematic simulations at the typical corner unless the entry s
      - A wrapper comment starting with the tool's own name was read as a pragma.
      - Comment reworded, and the Makefile now checks that the library exists, because vlnggen
        exits 0 when the build fails.
+   * - The slicer's thresholds came out at 0.65 times the ladder's tap differences.
+     - The clock edge pulls charge out of every input gate, and the reference and signal gates,
+       driven from different impedances, dropped by different amounts.
+     - Equal 40 kOhm rppd resistors in series with every comparator gate, so all four gates drop
+       alike, and split, degenerated tails for the two pairs.
+   * - Near threshold the centre comparator alternated 1, 0, 1 from one clock to the next
+       (seen in the first calibrate runs at +2.5 mV).
+     - Both StrongARM outputs sag together near balance, and the SR latch's state loaded them
+       unequally through plain buffers.
+     - A filter stage in which each side is supplied from the opposite output, so the SR latch
+       sees a decision only once the outputs have split. About 1 mV of memory remains at tt and
+       slow_cold, which the slicer bench's overdrive test refuses; open.
+   * - The servo's gm spread by about 26 % per sigma of mismatch, and one mismatch sample of the
+       calibrate bench ran its tails so low that every stage gained about 0 dB and calibration
+       could not null the centre comparator.
+     - The servo measures gm with a 15 mV step on a 2 um by 1 um replica pair, whose offset is
+       3.9 mV. The level shifters' bias currents and the error amplifier added more.
+     - Replica pair, level shifters and error amplifier drawn in 2 um fingers 8 um long (gm/Id
+       within 1.4 % of the 1 um device at every corner), level shifters biased at 1 uA on 50 um2,
+       and the mirrors drawn as fingers of one device instead of copies that share one draw. The
+       tail current now spreads 8 % per sigma (8 samples of the bias bench at tt).
+   * - Channel transients stopped with "timestep too small" at random clock edges: on the bias
+       input node after the supply ramp, and at fast_hot with Gear integration too.
+     - Not fully found. The failures sit on rising clock edges, where the four comparators
+       regenerate, and on the stiff bias input node.
+     - A 0.94 pF cap_cmim filters the bias input, and the channel benches solve at
+       reltol = 1e-4, which passed every case that had stopped, at about 1.4 times the CPU time.
+   * - With light kept on IN through calibration, the residual offset came out 15 to 56 uV, of
+       the same sign in all six runs (three corners, two mismatch samples), against about 10 uV
+       of trim resolution.
+     - Suspected, not yet shown by a run: the 1.5 uA of photocurrent returns through the 1 kOhm
+       sense resistor into VB, whose DC source impedance is high, so VB and the LNA's common mode
+       sit higher during calibration than during the read, and the chain's common-mode rejection
+       turns the difference into offset.
+     - Open. The next step runs the calibrate bench without the light to confirm it, and gives
+       VB a lower source impedance. The residual meets 60 uV but not the 30 uV stretch row.
+   * - In the last CI run two channel transients at tt still stopped with "timestep too small"
+       (receive at 9.6 us, one calibrate sample at 8.6 us), each on a rising clock edge.
+     - A record of the receive run up to the stop shows every code at 100 during the
+       controller's wait, which puts the chain output at +205 mV, on the +2VT comparator's
+       threshold. That comparator then regenerates from near balance at the clock edge, and the
+       solver cannot step through it. The run that stopped on node iref is likely the same event
+       seen from the ladder.
+     - Open. The next step must keep the comparators off exact balance in simulation (or move
+       the waiting output away from a threshold) and rerun the channel benches.

@@ -28,11 +28,40 @@ II-D, moved from 2.5 V to 1.08 to 1.32 V.
 
 ## Results
 
-Figures from `signoff run signoff/majnull.toml` on the schematic (no block is drawn yet). A
-figure with "model" would come from the numpy error model, which is not built yet. Only the last
-line SIGNOFF PASS means signed off; see the status below.
+Every figure comes from the CI run of `signoff run signoff/majnull.toml` on the schematic
+(corners tt, slow_cold, fast_hot; no block is drawn yet, so nothing is extracted, and the error
+model is not built, so no figure comes from a model). A range spans the corners, and for the
+calibrate rows the two mismatch samples too.
 
-RESULTS_TABLE
+| row | limit | figure | state |
+|---|---|---|---|
+| offset_residual | at most 60 uV | 19 to 52 uV in five of six runs; tt sample 2 stopped (solver) | open |
+| offset_residual_stretch | at most 30 uV | 19 to 52 uV | stretch, unmet |
+| calibration_cycles | at most 160 | 87 in five of six runs | open |
+| model_agreement | at most 40 uV | no model yet | open |
+| offset_at_comparator | at most 5 mV | no model yet | open |
+| noise | at most 1.8 nA rms | 0.78 to 1.13 nA rms | met |
+| noise_stretch | at most 1.4 nA rms | 0.78 to 1.13 nA rms | stretch, met |
+| bandwidth | at least 2.5 MHz | 3.16 to 4.29 MHz | met |
+| pga_step_6db | 5.4 to 6.6 dB | 6.04 to 6.28 dB | met |
+| pga_step_3db | 2.6 to 3.4 dB | 2.86 to 2.89 dB | met |
+| supply_current | at most 100 uA (tt) | 87.4 uA | met |
+| servo_stability | at least 60 degrees | 71.7 to 74.9 degrees | met |
+| bias_startup | at most 20 us | 2.4 to 4.8 us | met |
+| receive | 0 bit errors | 0 at slow_cold and fast_hot; the tt run stopped (solver) | open |
+| receive_noisy | 0 bit errors (tt) | 0 of 64 bits | met |
+| logic_bench, logic_reset, logic_routing, logic_setup_slack, logic_hold_slack | | not built yet | open |
+| sink_error (project) | at most 1 nA | 0.16 to 0.39 nA | met |
+| gain_43db (project) | 42 to 44 dB | 42.36 to 43.64 dB | met |
+| stage_pole_typical (project) | 10.5 to 13 MHz (tt) | 11.6 to 12.1 MHz | met |
+| stage_pole (project) | at least 9.5 MHz | 9.71 MHz lowest (slow_cold) | met |
+| threshold_low, _centre, _data, _high (project) | -50, 0, +100, +200 mV nominal | fast_hot: -46.0, -0.1, 91.8, 185.6 mV; tt and slow_cold refused by the bench's overdrive test | open |
+
+That run ended SIGNOFF FAIL, because the pending list it carried did not yet name the rows that
+it found open: the two runs that stopped with ngspice's "timestep too small" on a rising clock
+edge (see `doc/failures.rst`) and the slicer rows at tt and slow_cold. `signoff/pending` now names
+every failing item of that run with its reason, so the same figures give SIGNOFF OPEN; the
+corrected configuration itself has not been rerun in full.
 
 ## Using it
 
@@ -64,4 +93,18 @@ While you design, `signoff sim signoff/majnull.toml BENCH --corner tt` runs one 
 
 ## CPU time
 
-CPU_TABLE
+Measured in the CI run above, with eight benches side by side on eight cores and the channel
+benches at reltol = 1e-4. The whole channel costs about 6 s of wall time per 4 MHz clock cycle,
+mostly where the four comparators regenerate on each rising edge.
+
+| bench | simulated time | clock cycles | wall time of one run |
+|---|---|---|---|
+| calibrate (per corner and sample) | 67 us | 268 | 28 to 30 min |
+| receive (per corner) | 118 us | 470 | 42 to 45 min |
+| receive_noisy (tt) | 182 us | 730 | 71 min |
+| current (tt) | 20 us | 80 | 7.9 min |
+| steps, noise, bandwidth (per corner) | small signal | | 1.0 to 1.5 min |
+| slicer (per corner) | a slow ramp, then an overdrive run | | 3.7 to 4.0 min |
+
+The whole CI run took 87 minutes, inside the 120 minutes that CI allows but above the 30 minutes
+that it aims at. The receive_noisy bench is the longest run and sets the critical path.
