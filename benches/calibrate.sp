@@ -9,16 +9,15 @@ majnull calibrate: residual input offset after calibrating the 43 dB state
 .include benches/channel_tran.cir
 .model majnull_logic d_cosim(simulation="$ROOT/build/cosim/majnull_cosim.so" delay=100p)
 
-* photocurrent: ambient and a 1.4 uA signal through calibration, none for 1 us, then 0 to 250 nA
-* in 12.5 us. The signal during calibration is the receive on-level scaled to 1 kOhm; it must not
-* reach the LNA while IN is cut off. The ramp sweeps IN from -100 to +150 uV about REF.
-bpd vdda in i = v(since) < 1 ? 1.5u : (v(since) < 2 ? 0 : min(v(since) - 2, 12.5)*20n)
+* photocurrent: ambient and a 1.4 uA signal through calibration, none for 1 us, then a ramp from
+* 0 to 200 nA and back, 10 us each way. The signal during calibration is the receive on-level
+* scaled to 1 kOhm; it must not reach the LNA while IN is cut off. The ramp sweeps IN from -100 to
+* +100 uV about REF and back, 5 uV a clock cycle.
+bpd vdda in i = v(since) < 1 ? 1.5u : (v(since) < 2 ? 0 : max(0, 10 - abs(v(since) - 12))*20n)
 
 .control
 set num_threads=1
 
-* tighten reltol: at the default the solver stalls at random clock edges in this channel
-option reltol=1e-4
 save v(clk) v(xmajnull.cal_busy) v(cal_done) v(d1) v(in) v(xmajnull.xchain.ref) v(vddd) v(since)
 + v(xmajnull.c0x1) v(xmajnull.c0x2) v(xmajnull.c0x3) v(xmajnull.c1x1) v(xmajnull.c1x2)
 + v(xmajnull.c1x3) v(xmajnull.c2x1) v(xmajnull.c2x2) v(xmajnull.c2x3) v(xmajnull.c3x1)
@@ -29,7 +28,7 @@ save v(clk) v(xmajnull.cal_busy) v(cal_done) v(d1) v(in) v(xmajnull.xchain.ref) 
 + v(xmajnull.xchain.s1n) v(xmajnull.xchain.s2p) v(xmajnull.xchain.s2n) v(xmajnull.xchain.s3p)
 + v(xmajnull.xchain.s3n) v(xmajnull.xchain.s4p) v(xmajnull.xchain.s4n) v(xmajnull.xchain.s5p)
 + v(xmajnull.xchain.s5n) v(xmajnull.outp) v(xmajnull.outn)
-stop when v(since) > 15
+stop when v(since) > 22.5
 tran 2n 100u 0 20n
 set wr_singlescale
 set wr_vecnames

@@ -1,5 +1,11 @@
 * channel fixture for transient benches
 
+* solver tolerances
+* The controller's XSPICE devices make ngspice drop trtol from 7 to 1, which cuts every
+* timestep for nothing, so xtrtol restores it. reltol stays at 1e-4 because the calibrate
+* bench reads microvolts.
+.options reltol=1e-4 xtrtol=7
+
 * supplies, ramped over 5 us
 vdda vdda 0 pwl(0 0 5u {vdd})
 vddd vddd 0 pwl(0 0 5u {vddd})

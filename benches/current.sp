@@ -15,8 +15,6 @@ ipd vdda in dc 100n
 .control
 set num_threads=1
 
-* tighten reltol: at the default the solver stalls at random clock edges in this channel
-option reltol=1e-4
 save i(vdda)
 tran 2n 20u 0 20n
 

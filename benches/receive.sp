@@ -15,8 +15,6 @@ majnull receive: 32 Manchester bits at 100 kOhm and 43 dB after power-up calibra
 .control
 set num_threads=1
 
-* tighten reltol: at the default the solver stalls at random clock edges in this channel
-option reltol=1e-4
 save v(clk) v(d2) v(cal_done) v(vddd) v(since) v(in) v(xmajnull.outp) v(xmajnull.outn)
 stop when v(since) > 66.5
 tran 2n 250u 0 20n

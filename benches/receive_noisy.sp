@@ -21,8 +21,6 @@ bnoise vdda in i = v(since) > 2 && v(since) < 130 ? v(noise)*1n : 0
 .control
 set num_threads=1
 
-* tighten reltol: at the default the solver stalls at random clock edges in this channel
-option reltol=1e-4
 save v(clk) v(d2) v(cal_done) v(vddd) v(since) v(in) v(xmajnull.outp) v(xmajnull.outn)
 stop when v(since) > 130.5
 tran 2n 250u 0 20n

@@ -8,9 +8,9 @@ CLOCK_PERIOD = 250e-9
 STAGES = 7
 SETTLE_CYCLES = 2
 
-# the bench's photocurrent ramp, timed from CAL_DONE
+# the bench's photocurrent ramp, up then down, timed from CAL_DONE
 RAMP_DELAY = 2e-6
-RAMP_TIME = 12.5e-6
+RAMP_TIME = 10e-6
 STAGE_NODES = [("xmajnull.xchain.xcore.midp", "xmajnull.xchain.xcore.midn")] + [
     (f"xmajnull.xchain.s{stage}p", f"xmajnull.xchain.s{stage}n") for stage in range(1, 6)
 ] + [("xmajnull.outp", "xmajnull.outn")]
@@ -78,14 +78,20 @@ def trim_step(time, output, codes, clock_edges, window):
     return slope
 
 
-def residual(time, d1, vin, vref, clock_edges, high, ramp_start, ramp_end):
-    """V(IN) - V(REF) at the clock edge where the centre comparator first decides high."""
+def residual(time, d1, vin, vref, clock_edges, high, ramp_start, ramp_end, rising=True):
+    """V(IN) - V(REF) at the clock edge where the centre comparator first changes its decision.
+
+    On a rising ramp the comparator must start low and the first high decision counts; on a
+    falling ramp it must start high and the first low decision counts.
+    """
     inside = (time >= ramp_start) & (time <= ramp_end)
     if not np.any(inside):
         raise MeasureError("the record does not cover the ramp")
-    if signals.sample(time, d1, ramp_start)[0] > high / 2:
-        raise MeasureError("the centre comparator is already high when the ramp starts")
-    flip = signals.first_crossing(time, d1, high / 2, rising=True, after=ramp_start)
+    start_high = signals.sample(time, d1, ramp_start)[0] > high / 2
+    if start_high == rising:
+        state = "high" if rising else "low"
+        raise MeasureError(f"the centre comparator is already {state} when the ramp starts")
+    flip = signals.first_crossing(time, d1, high / 2, rising=rising, after=ramp_start)
     if flip > ramp_end:
         raise MeasureError("the centre comparator never flips during the ramp")
     decided = clock_edges[clock_edges < flip]
@@ -109,7 +115,8 @@ def main():
 
     count, done_time = cycles(time, columns["xmajnull.cal_busy"], columns["cal_done"], high)
     ramp_start = done_time + RAMP_DELAY
-    ramp_end = ramp_start + RAMP_TIME
+    ramp_peak = ramp_start + RAMP_TIME
+    ramp_end = ramp_peak + RAMP_TIME
     wrdata.emit("cycles", count)
 
     final = stage_codes(columns, -1, high)
@@ -132,8 +139,14 @@ def main():
         step = trim_step(time, output, codes[stage], edges, window)
         wrdata.emit("trim_step_mv", step * 1e3)
 
-    offset = residual(time, columns["d1"], columns["in"], columns["xmajnull.xchain.ref"],
-                      edges, high, ramp_start, ramp_end)
+    # read the flip on both ramps; their mean cancels the read's step and the comparator's memory
+    rising = residual(time, columns["d1"], columns["in"], columns["xmajnull.xchain.ref"],
+                      edges, high, ramp_start, ramp_peak, rising=True)
+    falling = residual(time, columns["d1"], columns["in"], columns["xmajnull.xchain.ref"],
+                       edges, high, ramp_peak, ramp_end, rising=False)
+    offset = 0.5 * (rising + falling)
+    wrdata.emit("residual_rising_uv", rising * 1e6)
+    wrdata.emit("residual_falling_uv", falling * 1e6)
     wrdata.emit("residual_signed_uv", offset * 1e6)
     wrdata.emit("residual_uv", abs(offset) * 1e6)
 

@@ -109,6 +109,46 @@ def test_residual_refuses_no_flip():
         calibrate.residual(time, np.zeros_like(d1), vin, vref, edges, 1.2, start, end)
 
 
+def two_way_record(offset, memory):
+    # up then down through the offset; the comparator holds its last decision by memory volts
+    time = np.linspace(0, 30e-6, 60001)
+    start, peak, end = 2e-6, 12e-6, 22e-6
+    ramp = np.clip(1 - np.abs(time - peak) / (peak - start), 0, 1)
+    vin = 0.7 - 100e-6 + 200e-6 * ramp
+    vref = np.full_like(time, 0.7)
+    edges = np.arange(PERIOD / 2, 30e-6, PERIOD)
+    difference = np.interp(edges, time, vin - vref)
+    state, states = 0, []
+    for value in difference:
+        if state == 0 and value > offset + memory:
+            state = 1
+        elif state == 1 and value < offset - memory:
+            state = 0
+        states.append(state)
+    d1 = np.zeros_like(time)
+    for edge, level in zip(edges, states):
+        d1[time > edge + 10e-9] = 1.2 * level
+    return time, d1, vin, vref, edges, start, peak, end
+
+
+@pytest.mark.parametrize("offset,memory", [(30e-6, 0.0), (-25e-6, 8e-6), (10e-6, -3e-6)])
+def test_residual_both_ramps_cancel_memory(offset, memory):
+    time, d1, vin, vref, edges, start, peak, end = two_way_record(offset, memory)
+    rising = calibrate.residual(time, d1, vin, vref, edges, 1.2, start, peak, rising=True)
+    falling = calibrate.residual(time, d1, vin, vref, edges, 1.2, peak, end, rising=False)
+    step = 200e-6 / (peak - start) * PERIOD
+    # each read lies within one ramp step beyond its own threshold, on its own side
+    assert offset + memory < rising <= offset + memory + step + 1e-9
+    assert offset - memory - step - 1e-9 <= falling < offset - memory
+    assert 0.5 * (rising + falling) == pytest.approx(offset, abs=step / 2 + 1e-9)
+
+
+def test_residual_falling_refuses_comparator_low_at_start():
+    time, d1, vin, vref, edges, start, peak, end = two_way_record(30e-6, 0.0)
+    with pytest.raises(MeasureError):
+        calibrate.residual(time, np.zeros_like(d1), vin, vref, edges, 1.2, peak, end, rising=False)
+
+
 def test_main_fails_without_table(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
