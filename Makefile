@@ -4,9 +4,9 @@ SIGNOFF_CONFIG := signoff/majnull.toml
 COSIM := build/cosim/majnull_cosim.so
 RUN_FOLDER := build/signoff/majnull.sim
 
-.PHONY: all cosim stimulus run test pytest signoff clean
+.PHONY: all cosim layout stimulus run test pytest signoff clean
 
-all: cosim
+all: cosim layout
 
 # Build the co-simulated controller for ngspice
 # vlnggen exits 0 even when Verilator fails, so the library itself is checked.
@@ -17,6 +17,24 @@ $(COSIM): rtl/majnull_cosim.v rtl/majnull_ctrl.sv
 	@test -f $@ || { cat $(dir $@)vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }
 
 cosim: $(COSIM)
+
+# Draw the core (LNA and first 6 dB stage) from the kit's device generators
+# Magic writes no EXTBlock over rppd, so the GDS gets it afterwards.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_GDS := build/layout/core.gds
+
+$(CORE_GDS): layout/core.tcl layout/extblock.py
+	@rm -rf $(dir $@)
+	@mkdir -p $(dir $@)
+	LAYOUT_DIR=$(dir $@) magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > $(dir $@)magic.log 2>&1
+	@test -f $@ || { cat $(dir $@)magic.log; echo "Magic wrote no $@"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+layout: $(CORE_GDS)
+
+# Picture of the core for the documentation
+doc/core_layout.png: $(CORE_GDS) layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $(CORE_GDS) $@
 
 # Regenerate the receive benches' photocurrent
 stimulus:
