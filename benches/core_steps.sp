@@ -2,6 +2,8 @@ majnull core_steps: gain step of the core's 6 dB stage
 .include cells/driver.spice
 .include cells/sense.spice
 .include cells/bias.spice
+.include cells/trim.spice
+.include cells/pga6.spice
 
 * supplies
 vdda vdda 0 {vdd}

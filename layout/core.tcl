@@ -1,10 +1,5 @@
 # core layout
 
-# Devices come from the kit's generators, one cell for each size. The script places them in two
-# rows around one routing channel: transistors below, resistors and capacitors above. Every
-# terminal drops a column to its net's track (metal2 from below, metal4 from above), and the
-# tracks run in metal3. Resistor joints that touch no transistor use a second channel on top.
-
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "."}]
 cd $out_dir
 units microns
@@ -83,6 +78,8 @@ device pga_cap cap_cmim {w 10.7 l 10.7 guard 0}
 load core
 
 # main channel tracks, bottom to top
+# Transistors sit below the channel and reach their tracks in Metal2, resistors and capacitors
+# sit above it and reach them in Metal4. Tracks run in Metal3.
 set main_nets {
     vssa vtail inp inn src_lna src_pga midp midn outp outn
     l1 l1b l2 l2b l3 l3b p1 p1b p2 p2b p3 p3b g1 vdda
@@ -100,7 +97,8 @@ foreach net $main_nets {
 }
 set channel_top [expr {$channel_bottom + 1.0 + $index * $pitch + 0.6}]
 
-# top channel tracks, for joints of resistor strings
+# top channel tracks
+# Joints of resistor strings that touch no transistor are made above the resistor row.
 set top_nets {l_a4a l_a4c l_a2a l_lp1 l_ln1 p_a4a p_a4c p_a2a p_cm1 p_lp1 p_lp3 p_ln1 p_ln3 p_sp1 p_sp3 p_sn1 p_sn3}
 set row_bottom [expr {$channel_top + 1.5}]
 set tallest 0
