@@ -49,14 +49,14 @@ run: cosim
 pytest:
 	python3 -m pytest -v tests
 
-signoff: cosim
+signoff: cosim layout
 	@mkdir -p build
 	signoff run $(SIGNOFF_CONFIG) 2>&1 | tee build/signoff.log
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-test: cosim pytest signoff
+test: cosim layout pytest signoff
 
 clean:
 	rm -rf build
