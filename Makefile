@@ -1,8 +1,9 @@
 # majnull
 
 SIGNOFF_CONFIG := signoff/majnull.toml
+CORE_CONFIG := signoff/majnull_core.toml
 COSIM := build/cosim/majnull_cosim.so
-RUN_FOLDER := build/signoff/majnull.sim
+RUN_FOLDER := build/run
 
 .PHONY: all cosim layout stimulus run test pytest signoff clean
 
@@ -41,19 +42,23 @@ stimulus:
 	python3 -m meas.stimulus benches/stimulus
 
 # Calibrate and receive at the typical corner
-run: cosim
-	signoff sim $(SIGNOFF_CONFIG) calibrate --corner tt
-	signoff sim $(SIGNOFF_CONFIG) receive --corner tt
-	python3 -m meas.plot_calibration $(RUN_FOLDER).calibrate/spec/calibrate/tt/calibrate.txt build/calibration.png
+run: cosim layout
+	signoff sim $(SIGNOFF_CONFIG) calibrate receive --corner tt --out $(RUN_FOLDER)
+	python3 -m meas.plot_calibration $(RUN_FOLDER)/spec/calibrate/tt_sample_1/calibrate.txt build/calibration.png
 
 pytest:
 	python3 -m pytest -v tests
 
+# Judge every configuration, the short core first, then fail on any verdict but PASS or OPEN
 signoff: cosim layout
 	@mkdir -p build
+	signoff run $(CORE_CONFIG) 2>&1 | tee build/signoff_core.log
 	signoff run $(SIGNOFF_CONFIG) 2>&1 | tee build/signoff.log
 	@echo "--- signoff/pending"
 	@cat signoff/pending
+	@echo "--- verdicts"
+	@tail -n 1 build/signoff_core.log build/signoff.log
+	@tail -n 1 build/signoff_core.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 test: cosim layout pytest signoff

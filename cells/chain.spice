@@ -53,6 +53,7 @@ xpga5 s4p s4n s5p s5n vtail g5y c5x1y c5x1b c5x2y c5x2b c5x3y c5x3b vdda vssa pg
 xpga6 s5p s5n outp outn vtail g6y c6x1y c6x1b c6x2y c6x2b c6x3y c6x3b vdda vssa pga3 lunit=0.84u
 
 * estimated wire loads
+* The drawn core's own wiring comes with its extraction; these stand for the wires between blocks.
 cwire_in in vssa 20f
 cwire_ref ref vssa 20f
 cwire_gatep gatep vssa 5f

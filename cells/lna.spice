@@ -17,6 +17,6 @@ xtrim vdda legp legn x1 x1b x2 x2b x3 x3b vdda vssa trim lunit=0.84u wswitch=16u
 xrloadp legp outp vssa rppd w=1u l=46.9u
 xrloadn legn outn vssa rppd w=1u l=46.9u
 
-* pole near 12 MHz with the next stage
-xcload outp outn cap_cmim w=19u l=19u
+* pole near 12 MHz with the next stage and the drawn core's wiring
+xcload outp outn cap_cmim w=17.8u l=17.8u
 .ends lna

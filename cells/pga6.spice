@@ -1,5 +1,5 @@
 * pga6
-.subckt pga6 inp inn outp outn vtail g x1 x1b x2 x2b x3 x3b vdda vssa lunit=1u
+.subckt pga6 inp inn outp outn vtail g x1 x1b x2 x2b x3 x3b vdda vssa lunit=1u cside=10.7u
 
 * common-mode drop
 * Carries the whole tail, so it lowers the output common mode without touching the gain. The
@@ -32,5 +32,5 @@ xshunt shuntp g shuntn vdda sg13_lv_pmos w=2u l=0.13u
 xrshuntn shuntn outn vssa rppd w=1u l=121u
 
 * pole near 12 MHz with the next stage
-xcload outp outn cap_cmim w=10.7u l=10.7u
+xcload outp outn cap_cmim w={cside} l={cside}
 .ends pga6

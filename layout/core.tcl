@@ -72,8 +72,10 @@ device pga_shunt rppd [dict merge $res {w 1 l 30.25}]
 device pga_drop rppd [dict merge $res {w 1 l 39.9}]
 
 # A guard ring turns cap_cmim into cap_rfcmim, so it is off.
-device lna_cap cap_cmim {w 19 l 19 guard 0}
-device pga_cap cap_cmim {w 10.7 l 10.7 guard 0}
+set lna_cap_side 17.8
+set pga_cap_side 8.7
+device lna_cap cap_cmim [list w $lna_cap_side l $lna_cap_side guard 0]
+device pga_cap cap_cmim [list w $pga_cap_side l $pga_cap_side guard 0]
 
 load core
 
@@ -354,9 +356,9 @@ proc capacitor {cell size x top bottom} {
     drop $bx $y $bottom
 }
 set x [expr {$x + 2.0}]
-capacitor pga_cap 10.7 [expr {$x + 5.35}] outp outn
-set x [expr {$x + 10.7 + 6.0}]
-capacitor lna_cap 19 [expr {$x + 9.5}] midp midn
+capacitor pga_cap $pga_cap_side [expr {$x + $pga_cap_side / 2.0}] outp outn
+set x [expr {$x + $pga_cap_side + 6.0}]
+capacitor lna_cap $lna_cap_side [expr {$x + $lna_cap_side / 2.0}] midp midn
 
 # tracks
 foreach net $main_nets {
