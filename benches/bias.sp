@@ -14,6 +14,10 @@ xbias ibias vtail vb sink servo servo vddbias 0 bias
 * ambient sink pin held at 0.7 V
 vsink sink 0 0.7
 
+* 1.5 uA of photocurrent into VB at 64 us
+iinject 0 vb pwl(0 0 64u 0 64.5u 1.5u)
+rinject vb 0 100meg
+
 * tail loads, in 2 um fingers, drains dropping about 0.3 V in rppd
 xrlna vdda dlna 0 rppd w=1u l=39u
 xtlna dlna vtail 0 0 sg13_lv_nmos w=18u l=2u ng=9
@@ -51,7 +55,7 @@ xrcopy nrtop nrbot 0 rppd w=1u l=119u
 set num_threads=1
 option method=gear reltol=1e-4
 save vb i(vcell) i(vsink) i(vtest1) i(vtest2) i(vrref) gtest1 gtest2
-tran 20n 70u 0 50n
+tran 20n 80u 0 50n
 
 * operating point at 59 us
 meas tran icell find i(vcell) at=59u
@@ -65,13 +69,19 @@ meas tran irref find i(vrref) at=59u
 let idiff = i(vtest1) - i(vtest2)
 let vdiff = v(gtest1) - v(gtest2)
 meas tran idiff_low find idiff at=59u
-meas tran idiff_high find idiff at=70u
+meas tran idiff_high find idiff at=63u
 meas tran vdiff_low find vdiff at=59u
-meas tran vdiff_high find vdiff at=70u
+meas tran vdiff_high find vdiff at=63u
+
+* VB before and after the injected current
+meas tran vb_loaded find v(vb) at=80u
+meas tran vb_peak max v(vb) from=64u to=80u
 
 * figures
 let sink_error_na = abs(-isink - 100n) * 1e9
 let vb_v = vbias
+let vb_shift_mv = (vb_loaded - vbias) * 1e3
+let vb_overshoot_mv = (vb_peak - vb_loaded) * 1e3
 let itail_ua = itail * 1e6
 let ibias_vdda_ua = icell * 1e6
 let gm = (idiff_high - idiff_low) / (vdiff_high - vdiff_low)
@@ -79,6 +89,8 @@ let rref = -15m / irref
 let replica_gm_r = gm * rref
 echo "sink_error_na = $&sink_error_na"
 echo "vb_v = $&vb_v"
+echo "vb_shift_mv = $&vb_shift_mv"
+echo "vb_overshoot_mv = $&vb_overshoot_mv"
 echo "itail_ua = $&itail_ua"
 echo "ibias_vdda_ua = $&ibias_vdda_ua"
 echo "replica_gm_r = $&replica_gm_r"

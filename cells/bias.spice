@@ -13,19 +13,15 @@ xcinput ibias vssa cap_cmim w=25u l=25u
 xsinkcas sink ibias sinkmid vssa sg13_lv_nmos w=0.5u l=10u
 xsink sinkmid stack vssa vssa sg13_lv_nmos w=0.5u l=10u
 
-* draw 0.5 uA through R_ref with five cascoded units
-xchaincas gate2 ibias chainmid vssa sg13_lv_nmos w=2.5u l=10u ng=5
-xchain chainmid stack vssa vssa sg13_lv_nmos w=2.5u l=10u ng=5
+* draw 1 uA through R_ref with ten cascoded units
+xchaincas gate2 ibias chainmid vssa sg13_lv_nmos w=5u l=10u ng=10
+xchain chainmid stack vssa vssa sg13_lv_nmos w=5u l=10u ng=10
 
-* draw the same 0.5 uA from the replica output, built like the chain sink so that both match
-xmatchcas out2 ibias matchmid vssa sg13_lv_nmos w=2.5u l=10u ng=5
-xmatch matchmid stack vssa vssa sg13_lv_nmos w=2.5u l=10u ng=5
-
-* bias the level shifters with ten units each
-* A shifter's VGS moves by nVt times its current's relative error, against a 15 mV replica step,
-* so each sink carries 1 uA on 50 um2 of gate.
-xshiftsink1 shift1 stack vssa vssa sg13_lv_nmos w=5u l=10u ng=10
-xshiftsink2 shift2 stack vssa vssa sg13_lv_nmos w=5u l=10u ng=10
+* bias the level shifters with 1 uA each, twenty strings of two units in series (200 um2 a side)
+xshiftsink1 shift1 stack shiftmid1 vssa sg13_lv_nmos w=10u l=10u ng=20
+xshiftfoot1 shiftmid1 stack vssa vssa sg13_lv_nmos w=10u l=10u ng=20
+xshiftsink2 shift2 stack shiftmid2 vssa sg13_lv_nmos w=10u l=10u ng=20
+xshiftfoot2 shiftmid2 stack vssa vssa sg13_lv_nmos w=10u l=10u ng=20
 
 * bias the error amplifier with three units, not cascoded to keep headroom at 1.08 V
 xeatail eatail stack vssa vssa sg13_lv_nmos w=1.5u l=10u ng=3
@@ -37,33 +33,34 @@ xpulldown vtail stack vssa vssa sg13_lv_nmos w=5u l=10u ng=10
 xprefcas pref ibias prefmid vssa sg13_lv_nmos w=1u l=10u ng=2
 xprefsink prefmid stack vssa vssa sg13_lv_nmos w=1u l=10u ng=2
 
-* hang the replica gates 0.1 V below vdda where a PGA input sits (184 kOhm)
-xrtop vdda gate1 vssa rppd w=1u l=714u
+* hang R_ref from the replica's second output
+* The reference current leaves out2 through rtop, so the replica's second leg carries exactly the
+* current that makes the step across R_ref and no second sink has to match the first.
+xrtop out2 gate1 vssa rppd w=1u l=131u
 
-* set R_ref to 30.7 kOhm at tt, 1/gm of the replica device at 1.75 uA
-xrref gate1 gate2 vssa rppd w=1u l=119u
+* set R_ref to 31.1 kOhm at tt, 1/gm of the replica device at 1.75 uA
+xrref gate1 gate2 vssa rppd w=1u l=120.7u
 
 * load the replica with copies of R_ref, small enough that it keeps its sign at any tail current
 xload1 vdda out1 vssa rppd w=1u l=119u
 xload2 vdda out2 vssa rppd w=1u l=119u
 
-* copy the PGA input device at its density in 2 um fingers, 8 um long: at the same W/L its gm/Id is
-* within 1.4 % of the 1 um device at every corner, and 64 times the area cuts the pair's offset,
-* which the 15 mV step would otherwise turn into 26 % of gm per sigma. The tail is one 2 um finger
-* as every chain tail must be.
-xreplica1 out1 gate1 source vssa sg13_lv_nmos w=16u l=8u ng=8
-xreplica2 out2 gate2 source vssa sg13_lv_nmos w=16u l=8u ng=8
+* copy the PGA input device at its density in 2 um fingers, 16 um long (512 um2 a side)
+* At the same W/L the long device's gm/Id stays close to the 1 um device, and the area keeps the
+* pair's offset small against the 31 mV step.
+xreplica1 out1 gate1 source vssa sg13_lv_nmos w=32u l=16u ng=16
+xreplica2 out2 gate2 source vssa sg13_lv_nmos w=32u l=16u ng=16
 xreplicatail source vtail vssa vssa sg13_lv_nmos w=2u l=2u
 
 * shift the replica outputs down by a VGS to give the amplifier headroom, with area for offset
-xshift1 vdda out1 shift1 vssa sg13_lv_nmos w=16u l=8u ng=8
-xshift2 vdda out2 shift2 vssa sg13_lv_nmos w=16u l=8u ng=8
+xshift1 vdda out1 shift1 vssa sg13_lv_nmos w=32u l=16u ng=16
+xshift2 vdda out2 shift2 vssa sg13_lv_nmos w=32u l=16u ng=16
 
 * amplify the error with a long pair for gain and a mirror at the density of the tail gate driver
-xea1 mirror shift2 eatail vssa sg13_lv_nmos w=16u l=8u ng=8
-xea2 eaout shift1 eatail vssa sg13_lv_nmos w=16u l=8u ng=8
-xeaload1 mirror mirror vdda vdda sg13_lv_pmos w=6u l=8u
-xeaload2 eaout mirror vdda vdda sg13_lv_pmos w=6u l=8u
+xea1 mirror shift2 eatail vssa sg13_lv_nmos w=32u l=16u ng=16
+xea2 eaout shift1 eatail vssa sg13_lv_nmos w=32u l=16u ng=16
+xeaload1 mirror mirror vdda vdda sg13_lv_pmos w=12u l=16u
+xeaload2 eaout mirror vdda vdda sg13_lv_pmos w=12u l=16u
 
 * drive the tail gates, wide for a low VSG at 1 uA, with 0.34 pF of Miller compensation
 * The Miller capacitor hangs on tailin, so that a break between eaout and tailin cuts the servo loop
@@ -75,15 +72,23 @@ xmiller tailin vtail cap_cmim w=15u l=15u
 * Its source sits on gate1, so it leaks only picoamperes in normal operation.
 xkick eaout out1 gate1 vdda sg13_lv_pmos w=0.5u l=4u
 
-* mirror 1 uA into vb from a 0.2 uA pMOS reference, long for matching
+* mirror the VB currents from a 0.2 uA pMOS reference, long for matching
 xpref pref pref vdda vdda sg13_lv_pmos w=2u l=4u ng=2
-xvbsource vb pref vdda vdda sg13_lv_pmos w=10u l=4u ng=10
+xvbref vbset pref vdda vdda sg13_lv_pmos w=5u l=4u ng=5
+xvbfeed vb pref vdda vdda sg13_lv_pmos w=10u l=4u ng=10
 
-* set vb with a strongly inverted diode and 24 kOhm, the pair with the least corner spread
-xvbres vb vbdiode vssa rppd w=1u l=93u
-xvbdiode vbdiode vbdiode vssa vssa sg13_lv_nmos w=0.3u l=10u
+* set the follower gate one resistor drop above ground, and VB one VSG above it
+* Follower and copy are long and strongly inverted, so their VSG spreads less over the corners.
+xvbcopy vbset vbgate vbgate vbset sg13_lv_pmos w=1u l=8u
+xvbres vbgate vssa vssa rppd w=0.5u l=300u
 
-* decouple vb with 3 pF
-xvbcap vb vssa cap_cmim w=45u l=45u
+* hold VB with a flipped voltage follower that sinks the photocurrent
+* The follower carries a fixed 0.5 uA, so its VSG stays put, and the shunt takes whatever current
+* enters VB. The capacitor across the follower makes the shunt a diode at high frequency, which
+* keeps the loop stable with any sense setting on VB.
+xvbfollow vbfold vbgate vb vb sg13_lv_pmos w=1u l=8u
+xvbfoldsink vbfold stack vssa vssa sg13_lv_nmos w=2.5u l=10u ng=5
+xvbshunt vb vbfold vssa vssa sg13_lv_nmos w=1u l=1u
+xvbcomp vbfold vb cap_cmim w=32u l=32u
 
 .ends
