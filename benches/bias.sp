@@ -46,10 +46,10 @@ vtest2 ncm dtest2 0
 vstep1 gtest1 ncm pwl(0 -0.5m 60u -0.5m 61u 0.5m)
 vstep2 gtest2 ncm pwl(0 0.5m 60u 0.5m 61u -0.5m)
 
-* copy of R_ref (w = 1u, l = 119u in the cell) at its own bias, 15 mV across it
+* copy of R_ref (w = 1u, l = 120.7u in the cell) at its own bias, 31 mV across it
 vrtop vdda nrtop 0.1
-vrref nrtop nrbot 15m
-xrcopy nrtop nrbot 0 rppd w=1u l=119u
+vrref nrtop nrbot 31m
+xrcopy nrtop nrbot 0 rppd w=1u l=120.7u
 
 .control
 set num_threads=1
@@ -85,7 +85,7 @@ let vb_overshoot_mv = (vb_peak - vb_loaded) * 1e3
 let itail_ua = itail * 1e6
 let ibias_vdda_ua = icell * 1e6
 let gm = (idiff_high - idiff_low) / (vdiff_high - vdiff_low)
-let rref = -15m / irref
+let rref = -31m / irref
 let replica_gm_r = gm * rref
 echo "sink_error_na = $&sink_error_na"
 echo "vb_v = $&vb_v"
