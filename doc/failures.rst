@@ -104,18 +104,74 @@ Figures come from schematic simulations at the typical corner unless the entry s
    * - With light kept on IN through calibration, the residual offset came out 15 to 56 uV, of
        the same sign in all six runs (three corners, two mismatch samples), against about 10 uV
        of trim resolution.
-     - Suspected, not yet shown by a run: the 1.5 uA of photocurrent returns through the 1 kOhm
-       sense resistor into VB, whose DC source impedance is high, so VB and the LNA's common mode
-       sit higher during calibration than during the read, and the chain's common-mode rejection
-       turns the difference into offset.
-     - Open. The next step runs the calibrate bench without the light to confirm it, and gives
-       VB a lower source impedance. The residual meets 60 uV but not the 30 uV stretch row.
-   * - In the last CI run two channel transients at tt still stopped with "timestep too small"
-       (receive at 9.6 us, one calibrate sample at 8.6 us), each on a rising clock edge.
-     - A record of the receive run up to the stop shows every code at 100 during the
-       controller's wait, which puts the chain output at +205 mV, on the +2VT comparator's
-       threshold. That comparator then regenerates from near balance at the clock edge, and the
-       solver cannot step through it. The run that stopped on node iref is likely the same event
-       seen from the ladder.
-     - Open. The next step must keep the comparators off exact balance in simulation (or move
-       the waiting output away from a threshold) and rerun the channel benches.
+     - The 1.5 uA of photocurrent returns through the 1 kOhm sense resistor into VB, whose only
+       DC path was a 1 uA mirror into a diode and 24 kOhm. A bias bench with 1.5 uA injected
+       lifted VB by 297 mV, and only during calibration.
+     - VB is held by a pMOS flipped voltage follower whose nMOS shunt takes the photocurrent.
+       VB now moves 3.2 to 6.1 mV for 1.5 uA (bias bench, three corners, two mismatch samples),
+       and the calibrate bench at tt reads 2.1 and 0.01 uV on the two mismatch samples (schematic
+       with the extracted core).
+   * - In one CI run two channel transients at tt stopped with "timestep too small" (receive at
+       9.6 us, one calibrate sample at 8.6 us), each on a rising clock edge. With xtrtol = 7 the
+       receive run at tt went past 9.6 us but stopped at 70.4 us, 2.6 ns into a rising edge.
+     - A full record of the receive run up to 9.6 us shows the falling clock edge before the stop
+       precharging the +2VT comparator: its common-source node rises with its drains to about
+       1.1 V, and through the input devices' gate capacitance it lifts the gate behind the 40 kOhm
+       isolation resistor to 2.06 V. The kick reaches the chain output (1.66 V) and every ladder
+       tap through the resistors and decays over about 100 ns. The same deck with the four gate
+       resistors cut to 260 Ohm ran past the stop (one run, same seed), which ties the stop to
+       the isolated gates.
+     - The comparator was redrawn without gate resistors and with tails that are never switched
+       off (see the entry on the double-tail comparator below).
+   * - After the core was drawn, the LNA and first 6 dB stage poles fell to 10.6 and 9.5 MHz at tt
+       (steps bench, extracted core), below the 10.5 MHz floor of the typical corner.
+     - The drawn core's Metal3 channel and Metal4 drops add about 100 fF on each output.
+     - Load capacitors cut from 19 to 17.8 um and, for the first 6 dB stage alone, from 10.7 to
+       8.7 um a side (a ``cside`` parameter of pga6). Poles 11.9 and 12.2 MHz at tt, at least
+       9.82 MHz at slow_cold.
+   * - Magic's GDS of the core had no rppd for LVS, then an EXTBlock in two pieces.
+     - Magic writes no EXTBlock (111/0), and the first added layer was grown from the contact
+       heads only.
+     - ``layout/extblock.py`` grows EXTBlock from the heads and the body (128/0) by 0.18 um after
+       Magic writes the GDS.
+   * - The LNA tail was extracted as nine 18 um devices.
+     - The kit's Magic generator takes ``w`` per finger.
+     - Drawn as ``w 2 nf 9`` (and ``w 2 nf 2`` for the 6 dB stage's tail).
+   * - Via and Metal2 slivers in the core's DRC.
+     - Vias were placed at the average of ``findlabel``'s corners, 2.5 nm off grid.
+     - Vias sit at the lower-left corner of the label, on columns 0.3 um wide.
+   * - An extra nMOS with a floating drain in the 6 dB stage's tail.
+     - The generator leaves the last contact of an even finger count unlabelled.
+     - The script mirrors the first drain's position to reach it.
+   * - A Metal3 minimum-area error on ``g1``.
+     - A track with a single tap was 0.3 by 0.3 um.
+     - Single-tap tracks are stretched to 0.6 um.
+   * - The core's step row failed as not drawn.
+     - ``lna``, ``pga6`` and ``trim`` were listed as cells of the core's configuration only to
+       supply subcircuits, so each counted as an undrawn block.
+     - The core is listed alone, with the four files as its schematic.
+   * - The first flipped follower for VB gave 0.53 V at fast_hot and a 14 mV shift.
+     - The follower's VSG falls steeply with temperature, and its fold-node sink went into triode
+       at 0.1 V.
+     - Follower and its copy drawn 1 um by 8 um, shunt 1 um by 1 um.
+   * - The servo's gm spread 6.9 % per sigma (20 bias cells with mismatch, metered by a pga6 pair
+       without it), which moved the 43 dB gain about 2.7 dB per sigma.
+     - The level shifters, their sinks and the error amplifier each counted one to one against
+       the 15 mV step across R_ref.
+     - The reference current is reused from the replica's second output, the step is 31 mV, and
+       the servo's devices have four times the area: 2.0 to 2.4 % per sigma. gain_43db still
+       misses on one locked sample (41.3 dB at fast_hot, 41.8 dB at tt); open.
+   * - A 6 by 6 um replica tail swung the servo's gm from 1.09 to 1.62 over the corners.
+     - Its current density no longer matched the chain's 2 um tails.
+     - Reverted to one 2 um finger.
+   * - A sink of 8 by 8 series-parallel units cut the mismatch spread to 0.5 to 0.8 nA but read 1
+       to 4.5 nA low depending on the corner.
+     - Not shown by a run. The long string likely has less channel-length modulation than its
+       10 um reference diode.
+     - Reverted. The sink still spreads about 2.7 nA per sigma (5.8 to 7.7 nA on one locked
+       sample); open.
+   * - The servo's start-up grew from 2.4 to 4.8 us to 7.2 to 7.5 us with the flipped-follower
+       bias, past the controller's 24-cycle wait.
+     - Not traced by a run. The follower's 1.5 pF compensation and the servo devices of four
+       times the area are the new loads on sub-microamp currents.
+     - The controller waits 40 cycles (10 us) after reset.
