@@ -175,3 +175,20 @@ Figures come from schematic simulations at the typical corner unless the entry s
      - Not traced by a run. The follower's 1.5 pF compensation and the servo devices of four
        times the area are the new loads on sub-microamp currents.
      - The controller waits 40 cycles (10 us) after reset.
+   * - A double-tail comparator without gate resistors (integrating first stage on tails from
+       the servo's gate, pMOS-injector latch) kicked the chain output by 76 mV in every clock
+       cycle during calibration and by 250 mV once all four were clocked. In the calibrate bench
+       at tt the output read +17 mV at -100 uV of input, so the residual ramp never crossed, and
+       the receive bench stopped in the solver at 40.4 us on node ``iref``.
+     - Not traced device by device. The output falls while the clock is high, when the first
+       stage discharges its drains, so the input devices' gate-drain capacitance into the 60 kOhm
+       chain output is the likely path. On the slicer
+       bench alone the kick left 56 to 378 uV at the next decision, and the offset sigma was
+       3.1 to 3.5 mV (16 instances), with 153 fF on each input against 105 fF before.
+     - Not adopted. The channel keeps the StrongARM with isolated gates, whose offset, memory and
+       kick stay open. A comparator behind a preamplifier is the next candidate.
+   * - Thresholds of a double-tail comparator with clocked tails came out at 1.4 to 1.5 times the
+       tap differences at tt.
+     - The floating common-source node fell at the rising edge and drew gate charge, which moved
+       the 60 kOhm chain side more than the decoupled ladder taps.
+     - Tails kept on through reset, then stopped once the latch decided. Not adopted, see above.
