@@ -3,8 +3,9 @@
 * solver tolerances
 * The controller's XSPICE devices make ngspice drop trtol from 7 to 1, which cuts every
 * timestep for nothing, so xtrtol restores it. reltol stays at 1e-4 because the calibrate
-* bench reads microvolts.
-.options reltol=1e-4 xtrtol=7
+* bench reads microvolts. Gear integration, because the trapezoidal rule stopped with
+* "timestep too small" at rising clock edges where Gear runs through.
+.options reltol=1e-4 xtrtol=7 method=gear
 
 * supplies, ramped over 5 us
 vdda vdda 0 pwl(0 0 5u {vdd})

@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed twice before design work, each time by readers who had no part in it and
 worked concrete cases by hand. The first review's findings changed the plan before any circuit was
-drawn. The second review's cases arrived with the first cut and were checked against it. The table
-keeps every case that held for the plan, the fix that went in, and the test or run that covers it
-with its state at the last CI run.
+drawn. The second review's cases arrived with the first cut and were checked against it. A third
+review read the landed first cut with small decks of its own. Each table keeps every case that
+held, the fix that went in, and the test or run that covers it with its state. The figures behind
+each state are in the README's table of results, with the run that made them.
 
 First review
 ------------
@@ -128,3 +129,70 @@ Second review
        the short.
      - The calibrate bench keeps 1.4 uA of signal on IN through calibration; row
        ``offset_residual``. Fixed for the short switch. The residual still shares one sign in every run (19 to 52 uV), likely from VB moving under the light; open.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - 9
+     - The channel costs 3 to 5 s per clock cycle and CI took 87 minutes. ngspice drops trtol to
+       1 with XSPICE present, the controller waited 100 cycles for a bias that settled in 2.4 to
+       4.8 us, and all four comparators are clocked while only the centre one is read.
+     - high
+     - ``xtrtol = 7`` and Gear integration in the channel fixture, a start-up wait of 40 cycles
+       sized from the startup row, and the residual read on two 10 us ramps. The clock enable
+       came with a double-tail comparator that was not adopted, so all four StrongARMs are still
+       clocked. reltol stays at 1e-4 on every channel bench, because no bench has yet been shown
+       to give the same figures at 1e-3.
+     - The README's CPU table of this CI run. Open: the run is longer than 30 minutes.
+   * - 10
+     - VB has about 230 kOhm of source impedance, and the calibrate bench's light lifts it by
+       0.28 V during calibration only, which moves the LNA's offset by +9 to +70 uV, all of one
+       sign.
+     - high
+     - A pMOS flipped voltage follower holds VB, and its nMOS shunt takes the photocurrent.
+     - Row ``vb_shift`` (bias bench, at most 10 mV, every corner, two mismatch samples): met.
+       Row ``offset_residual`` on both samples at every corner. The follower is a feedback loop
+       with no stability figure yet; listed in ``signoff/pending``.
+   * - 11
+     - The servo holds gm to about 5 % per sigma, so the 43 dB gain spans -4.6 to +5.3 dB over
+       12 seeds and the receive on-level falls to 118 mV against the 100 mV data threshold.
+     - high
+     - A 31 mV step across R_ref with the reference current reused from the replica, and four
+       times the area in the replica pair, level shifters and error amplifier: 2.0 to 2.4 % per
+       sigma over 20 cells.
+     - Row ``gain_43db`` with two samples at every corner: open, one sample misses. The receive
+       row with two samples at tt is not added yet.
+   * - 12
+     - The ambient sink spreads 5.8 nA under mismatch, 82 mV at the slicer at 43 dB.
+     - high
+     - Not fixed. Series-parallel sinks cut the spread but moved the nominal current by 1 to
+       4.5 nA and were reverted.
+     - Row ``sink_error`` with two samples at every corner: open, one sample misses.
+   * - 13
+     - The residual read carries a sign: the search leaves the output in (-step, 0], and the
+       rising ramp reads the first high decision, so up to one last-stage step and the
+       comparator's memory add.
+     - medium
+     - The calibrate bench reads the flip on a rising and a falling ramp and reports their mean
+       as ``residual_signed_uv``, with both reads printed. The search itself is not centred.
+     - Row ``offset_residual`` on both samples at every corner, and the measurement's own tests
+       (memory of either sign cancels). Met where the runs finish.
+   * - 14
+     - The comparator's offset sigma is about 7 mV against 3 mV, it keeps about 1 mV of memory,
+       and the chain output is kicked by 50 to 60 mV at every clock edge. At a falling edge its
+       isolated gates are lifted to 2.06 V.
+     - high
+     - Open. A double-tail comparator without gate resistors was built and kicked the chain
+       output by 76 to 250 mV in the channel, so it was not adopted.
+     - Threshold rows at every corner and the slicer bench's overdrive test: open. The rows with
+       two samples and a kick figure wait for the next comparator.
+
