@@ -28,7 +28,8 @@ First review
      - The sink is on at every setting, mirrored from IBIAS through a long-L cascoded mirror, and
        the residual is read at 1 kOhm with the sink on.
      - Row ``sink_error`` (bias bench, at most 1 nA, every corner), rows ``receive`` and
-       ``receive_noisy``, and the calibrate bench's read at 1 kOhm. Met: 0.16 to 0.39 nA. Under mismatch (8 samples of the bias bench, outside CI) the sink spreads to 5.8 nA, which the mismatch step must mend.
+       ``receive_noisy``, and the calibrate bench's read at 1 kOhm. Nominal 0.18 to 0.39 nA, but locked
+       sample 1 reads 6.96 nA at tt, so the row is open (finding 12). Receive rows met.
    * - 2
      - With a constant IBIAS the chain gain moves 4.6 dB down at fast_hot and 2.6 dB up at
        slow_cold, so the fixed data threshold loses ones or zeros.
@@ -36,7 +37,9 @@ First review
      - A replica-bias servo sets every tail so that a replica device's gm equals 1/R_ref; each
        stage's gain becomes a ratio of rppd resistors.
      - Rows ``servo_stability``, ``bias_startup`` and ``gain_43db`` (within 1 dB of 43 dB at every
-       corner), and ``receive`` at every corner. Met: 42.36 to 43.64 dB, phase margin 71.7 to 74.9 degrees, start-up 2.4 to 4.8 us. Receive at tt stopped in the solver; see the pending list.
+       corner), and ``receive`` at every corner. Phase margin 84.4 to 91.3 degrees and start-up 7.2
+       to 7.5 us, met. Receive met at every corner. ``gain_43db`` is open on one mismatch sample
+       (finding 11).
    * - 3
      - The data comparator's threshold is scaled by the ratio of its pairs' gm, and its own offset
        is never calibrated.
@@ -53,14 +56,15 @@ First review
        of at most nine reads on PGA3 to PGA6, inside 160 cycles.
      - Row ``calibration_cycles``; the controller's Icarus testbench (alternating decisions take
        159 cycles); row ``offset_at_comparator`` and ``logic_bench`` wait for the model.
-       Five of six calibrate runs take 87 cycles; the sixth stopped in the solver. Model rows pending.
+       All six calibrate runs take 87 cycles. Model rows pending.
    * - 5
      - Seven 9 MHz stages give 2.9 MHz, not 3.3 MHz, and poles far above 13 MHz raise the noise.
      - medium
      - Each stage's pole is 10.5 to 13 MHz at tt and at least 9.5 MHz everywhere, set with a
        cap_cmim where needed; select switches are part of each sense value.
-     - Rows ``stage_pole_typical``, ``stage_pole`` and ``bandwidth``. The extracted core is not
-       drawn yet. Met on the schematic: poles 11.6 to 12.1 MHz at tt and at least 9.71 MHz at slow_cold; bandwidth 3.16 to 4.29 MHz.
+     - Rows ``stage_pole_typical``, ``stage_pole`` and ``bandwidth``, with the extracted core in
+       the chain. Met: poles 11.71 to 12.23 MHz at tt and at least 9.82 MHz at slow_cold,
+       bandwidth 3.26 to 4.05 MHz.
    * - 6
      - A noiseless transient leaves a residual near one trim unit, so the model agrees with it
        even with every trim step 30 % wrong.
@@ -68,7 +72,7 @@ First review
      - The calibrate bench prints the 21 code bits and each stage's trim step for the model to
        reproduce within 10 %.
      - The calibrate bench prints ``code0`` to ``code6`` and ``trim_step_mv``. The comparison
-       waits for the model. Printed: trim steps 6.1 to 9.2 mV at the LNA's output down to 1.3 to 2.3 mV at the last stage's. Model comparison pending.
+       waits for the model. Printed for every run. Model comparison pending.
    * - 7
      - A static model in the logic bench cannot catch a controller that reads the comparator in
        the cycle after a bit changes.
@@ -83,7 +87,8 @@ First review
      - medium
      - CPU time per clock cycle measured first and every transient budgeted from it;
        receive_noisy calibrates one state and runs exactly 64 bits.
-     - CPU table in the README. Measured: about 6 s of wall time per clock cycle; see the README's CPU table.
+     - CPU table in the README: about 5 s of wall time per clock cycle with eight runs side by
+       side, and 81 minutes for the whole CI run (finding 9).
 
 Second review
 -------------
@@ -101,10 +106,10 @@ Second review
      - Calibration can start before the bias has settled: released at 90 % of VDDA, the first
        decisions see tails still off and store wrong codes.
      - high
-     - The controller waits 100 clock cycles (25 us) after reset before its first trim, outside
+     - The controller waits 40 clock cycles (10 us) after reset before its first trim, outside
        the 160-cycle count. The calibrate and receive benches release RST_N at 90 % of VDDA.
      - The controller's testbench checks the wait; row ``bias_startup`` bounds the settling at
-       20 us, inside the wait. Fixed. Start-up settles in 2.4 to 4.8 us against the 25 us wait.
+       20 us. Fixed. Start-up settles in 7.2 to 7.5 us against the 10 us wait.
    * - 2
      - Pooling all 2,400 residuals in one percentile lets over 10 % of chips fail in the 43 dB
        state while the figure passes.
@@ -128,7 +133,9 @@ Second review
        IN one is open and the short ties the positive gate to REF, so no photocurrent reaches
        the short.
      - The calibrate bench keeps 1.4 uA of signal on IN through calibration; row
-       ``offset_residual``. Fixed for the short switch. The residual still shares one sign in every run (19 to 52 uV), likely from VB moving under the light; open.
+       ``offset_residual``. Fixed. The residual's common sign came from VB moving under the light
+       (finding 10); with VB held by a follower it is 0.01 to 5.99 uV on both samples at every
+       corner.
 
 Review of the first cut
 -----------------------

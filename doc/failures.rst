@@ -113,7 +113,8 @@ Figures come from schematic simulations at the typical corner unless the entry s
        with the extracted core).
    * - In one CI run two channel transients at tt stopped with "timestep too small" (receive at
        9.6 us, one calibrate sample at 8.6 us), each on a rising clock edge. With xtrtol = 7 the
-       receive run at tt went past 9.6 us but stopped at 70.4 us, 2.6 ns into a rising edge.
+       receive run at tt went past 9.6 us but stopped at 70.4 us, 2.6 ns into a rising edge, and
+       the calibrate run at slow_cold on sample 2 stopped at 16.9 us, on a rising edge.
      - A full record of the receive run up to 9.6 us shows the falling clock edge before the stop
        precharging the +2VT comparator: its common-source node rises with its drains to about
        1.1 V, and through the input devices' gate capacitance it lifts the gate behind the 40 kOhm
@@ -121,8 +122,10 @@ Figures come from schematic simulations at the typical corner unless the entry s
        tap through the resistors and decays over about 100 ns. The same deck with the four gate
        resistors cut to 260 Ohm ran past the stop (one run, same seed), which ties the stop to
        the isolated gates.
-     - The comparator was redrawn without gate resistors and with tails that are never switched
-       off (see the entry on the double-tail comparator below).
+     - The channel fixture integrates by Gear's method. The calibrate run at slow_cold on locked
+       sample 2, which had stopped at 16.9 us with the trapezoidal rule, ran through (5.99 uV),
+       and so did receive at tt (0 bit errors) and at slow_cold and fast_hot. The isolated gates
+       stay, because the comparator that dropped them was not adopted (see below).
    * - After the core was drawn, the LNA and first 6 dB stage poles fell to 10.6 and 9.5 MHz at tt
        (steps bench, extracted core), below the 10.5 MHz floor of the typical corner.
      - The drawn core's Metal3 channel and Metal4 drops add about 100 fF on each output.
