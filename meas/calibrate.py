@@ -140,10 +140,9 @@ def main():
         wrdata.emit("trim_step_mv", step * 1e3)
 
     # read the flip on both ramps; their mean cancels the read's step and the comparator's memory
-    rising = residual(time, columns["d1"], columns["in"], columns["xmajnull.xchain.ref"],
-                      edges, high, ramp_start, ramp_peak, rising=True)
-    falling = residual(time, columns["d1"], columns["in"], columns["xmajnull.xchain.ref"],
-                       edges, high, ramp_peak, ramp_end, rising=False)
+    read = (time, columns["d1"], columns["in"], columns["xmajnull.xchain.ref"], edges, high)
+    rising = residual(*read, ramp_start, ramp_peak, rising=True)
+    falling = residual(*read, ramp_peak, ramp_end, rising=False)
     offset = 0.5 * (rising + falling)
     wrdata.emit("residual_rising_uv", rising * 1e6)
     wrdata.emit("residual_falling_uv", falling * 1e6)

@@ -25,13 +25,14 @@ module majnull_ctrl (
     // The benches release reset at 90 % of VDDA, and the servo's tails settle within 7.6 us
     // of that point at every corner (startup bench), so 40 cycles leave 2.4 us to spare.
     localparam int WaitCycles = 40;
+    localparam int WaitWidth = $clog2(WaitCycles);
     localparam int SettleCycles = 2;
     localparam int SingleStages = 3;
     localparam int LastStage = 6;
     localparam int MaxReads = 9;
     localparam int Lead = 3;
 
-    logic [5:0]        wait_count;
+    logic [WaitWidth-1:0] wait_count;
     logic [1:0]        settle_count;
     logic [2:0]        stage;
     logic [1:0]        bit_index;
@@ -66,11 +67,11 @@ module majnull_ctrl (
             cal_busy <= 1'b0;
             cal_done <= 1'b0;
         end else if (!cal_busy && !cal_done) begin
-            if (wait_count == 6'(WaitCycles - 1)) begin
+            if (wait_count == WaitWidth'(WaitCycles - 1)) begin
                 cal_busy <= 1'b1;
                 settle_count <= 2'(SettleCycles);
             end else begin
-                wait_count <= wait_count + 6'd1;
+                wait_count <= wait_count + 1'b1;
             end
         end else if (cal_busy) begin
             if (settle_count != 2'd0) begin
