@@ -26,9 +26,10 @@ xchain in outp outn vb vtail
 + c5x1 c5x2 c5x3 c6x1 c6x2 c6x3 g1 g2 g3 g4 g5 g6 sel1k sel10k sel100k inon shorton
 + vdda vssa chain
 
-* slicer as the chain's load, clock held low
+* slicer as the chain's load, clock held low and enabled
 vclk clk 0 0
-xslicer outp outn clk iref vtail d0 d1 d2 d3 vdda vssa slicer
+venable enable 0 {vddd}
+xslicer outp outn clk enable enable iref vtail d0 d1 d2 d3 vdda vssa slicer
 
 * logic levels into the switch drivers, every trim at code 100
 vc0x1 c0x1 0 {vddd}

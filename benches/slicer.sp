@@ -27,6 +27,10 @@ cref vdda iref 1p
 vclk clk_source 0 pulse(0 {vddd} 12u 2n 2n 123n {period})
 rclk clk_source clk 50
 
+* every comparator clocked, enables at VDDD level
+venable enable_source 0 {vddd}
+renable enable_source enable 1k
+
 * pga3 output stand-in: 60 kOhm legs from VDDA - 0.21 V, 0.1 pF each
 vcm vdda cm 0.21
 eoutp source_p cm diff 0 0.5
@@ -88,7 +92,7 @@ vsteps steps 0 pwl(
 + {12u+25*period+130n} {(thr3-1m)*decide_on} {12u+25*period+131n} {(thr3+1m)*decide_on}
 + {12u+26*period+130n} {(thr3+1m)*decide_on} {12u+26*period+131n} {(thr3-1m)*decide_on})
 
-xslicer outp outn clk iref vtail d0 d1 d2 d3 vdda_slicer 0 slicer
+xslicer outp outn clk enable enable iref vtail d0 d1 d2 d3 vdda_slicer 0 slicer
 
 * The 1 TOhm shunt on every node (about 1 pA) stops the solver stalling on some clock edges
 * at fast_hot.

@@ -1,20 +1,31 @@
 * flash slicer
-.subckt slicer outp outn clk iref vtail d0 d1 d2 d3 vdda vssa
+.subckt slicer outp outn clk centre_en outer_en iref vtail d0 d1 d2 d3 vdda vssa
 
 * reference ladder
 xladder iref vtail hi4 hi3 hi2 hi1 mid lo1 lo2 lo3 lo4 vdda vssa ladder
 
-* clock buffer on VDDA
-xclk_in_p clk_b clk vdda vdda sg13_lv_pmos w=1u l=0.13u
-xclk_in_n clk_b clk vssa vssa sg13_lv_nmos w=0.5u l=0.13u
-xclk_out_p clk_cmp clk_b vdda vdda sg13_lv_pmos w=4u l=0.13u
-xclk_out_n clk_cmp clk_b vssa vssa sg13_lv_nmos w=2u l=0.13u
+* gate the centre comparator's clock on VDDA
+* A comparator whose enable is low stays in precharge and its SR latch holds the last decision.
+xgate_centre_p1 clk_b_centre clk vdda vdda sg13_lv_pmos w=1u l=0.13u
+xgate_centre_p2 clk_b_centre centre_en vdda vdda sg13_lv_pmos w=1u l=0.13u
+xgate_centre_n1 clk_b_centre clk gate_centre vssa sg13_lv_nmos w=1u l=0.13u
+xgate_centre_n2 gate_centre centre_en vssa vssa sg13_lv_nmos w=1u l=0.13u
+xbuf_centre_p clk_centre clk_b_centre vdda vdda sg13_lv_pmos w=2u l=0.13u
+xbuf_centre_n clk_centre clk_b_centre vssa vssa sg13_lv_nmos w=1u l=0.13u
+
+* gate the outer comparators' clock
+xgate_outer_p1 clk_b_outer clk vdda vdda sg13_lv_pmos w=1u l=0.13u
+xgate_outer_p2 clk_b_outer outer_en vdda vdda sg13_lv_pmos w=1u l=0.13u
+xgate_outer_n1 clk_b_outer clk gate_outer vssa sg13_lv_nmos w=1u l=0.13u
+xgate_outer_n2 gate_outer outer_en vssa vssa sg13_lv_nmos w=1u l=0.13u
+xbuf_outer_p clk_outer clk_b_outer vdda vdda sg13_lv_pmos w=4u l=0.13u
+xbuf_outer_n clk_outer clk_b_outer vssa vssa sg13_lv_nmos w=2u l=0.13u
 
 * comparators at -VT/2, 0, +VT and +2VT
-xcmp0 outp outn lo1 hi1 clk_cmp d0 vdda vssa comparator
-xcmp1 outp outn mid mid clk_cmp d1 vdda vssa comparator
-xcmp2 outp outn hi2 lo2 clk_cmp d2 vdda vssa comparator
-xcmp3 outp outn hi4 lo4 clk_cmp d3 vdda vssa comparator
+xcmp0 outp outn lo1 hi1 clk_outer d0 vdda vssa comparator
+xcmp1 outp outn mid mid clk_centre d1 vdda vssa comparator
+xcmp2 outp outn hi2 lo2 clk_outer d2 vdda vssa comparator
+xcmp3 outp outn hi4 lo4 clk_outer d3 vdda vssa comparator
 
 * tap decoupling
 * Each tap carries about as much capacitance per gate as the chain outputs do, so the clock
@@ -30,8 +41,10 @@ xdecouple_lo4 lo4 vssa cap_cmim w=5.2u l=5.2u
 * estimated wire loads
 cwire_outp outp vssa 10f
 cwire_outn outn vssa 10f
-cwire_clk_cmp clk_cmp vssa 10f
-cwire_clk_b clk_b vssa 1f
+cwire_clk_centre clk_centre vssa 4f
+cwire_clk_outer clk_outer vssa 8f
+cwire_clk_b_centre clk_b_centre vssa 1f
+cwire_clk_b_outer clk_b_outer vssa 1f
 cwire_hi4 hi4 vssa 3f
 cwire_hi2 hi2 vssa 3f
 cwire_hi1 hi1 vssa 3f

@@ -2,14 +2,15 @@
 
 `timescale 1ns/1ps
 
-// Keep cal_done and cal_busy out of dout. The d_cosim shim tests output bits
-// with an int shift, which reads bits 31 and up of a wider vector wrongly.
-// The generated model places the 2-bit status ahead of the 32-bit dout, so
-// the instance line lists cal_busy, cal_done, then dout[31] down to dout[0].
+// Keep the status and clock enables out of dout. The d_cosim shim tests output
+// bits with an int shift, which reads bits 31 and up of a wider vector wrongly.
+// The generated model places the 4-bit status ahead of the 32-bit dout, so the
+// instance line lists outer_en, centre_en, cal_busy, cal_done, then dout[31]
+// down to dout[0].
 module majnull_cosim (
     input  wire [9:0]  din,
     output wire [31:0] dout,
-    output wire [1:0]  dstat
+    output wire [3:0]  dstat
 );
 
     majnull_ctrl ctrl (
@@ -30,7 +31,9 @@ module majnull_cosim (
         .in_on     (dout[30]),
         .short_on  (dout[31]),
         .cal_done  (dstat[0]),
-        .cal_busy  (dstat[1])
+        .cal_busy  (dstat[1]),
+        .centre_en (dstat[2]),
+        .outer_en  (dstat[3])
     );
 
 endmodule

@@ -19,7 +19,9 @@ module majnull_ctrl (
     output logic        in_on,
     output logic        short_on,
     output logic        cal_done,
-    output logic        cal_busy
+    output logic        cal_busy,
+    output logic        centre_en,
+    output logic        outer_en
 );
 
     // The benches release reset at 90 % of VDDA, and the servo's tails settle within 7.6 us
@@ -122,5 +124,10 @@ module majnull_ctrl (
     assign sel_100k = cal_done && sense[1];
     assign in_on = cal_done;
     assign short_on = !cal_done;
+
+    // Clock the comparators only while they are read
+    // The centre one starts with the search, two settling cycles ahead of its first read.
+    assign centre_en = cal_busy || cal_done;
+    assign outer_en = cal_done;
 
 endmodule

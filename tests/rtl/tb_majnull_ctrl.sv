@@ -25,6 +25,7 @@ module tb_majnull_ctrl;
     logic [20:0] crossbar;
     logic [5:0]  gain_high;
     logic        sel_1k, sel_10k, sel_100k, in_on, short_on, cal_done, cal_busy;
+    logic        centre_en, outer_en;
 
     majnull_ctrl dut (.*);
 
@@ -100,7 +101,7 @@ module tb_majnull_ctrl;
     // The reduction stands in for $isunknown, which Icarus gets wrong on a concatenation.
     always @(negedge clk) begin
         if (checking && ^{trim, crossbar, gain_high, sel_1k, sel_10k, sel_100k, in_on, short_on, cal_done,
-                          cal_busy} === 1'bx) begin
+                          cal_busy, centre_en, outer_en} === 1'bx) begin
             unknown_reports++;
             fail($sformatf("unknown output: codes %b gain %b select %b%b%b in %b short %b done %b busy %b",
                            trim, gain_high, sel_100k, sel_10k, sel_1k, in_on, short_on, cal_done,
@@ -133,6 +134,9 @@ module tb_majnull_ctrl;
                            sel_100k, sel_10k, sel_1k));
         if ({cal_done, cal_busy} !== 2'b00)
             fail($sformatf("%s: done %b busy %b", when, cal_done, cal_busy));
+        if ({centre_en, outer_en} !== 2'b00)
+            fail($sformatf("%s: comparator clocks enabled, centre %b outer %b", when, centre_en,
+                           outer_en));
         if (gain_high !== expected_gain_high(gain))
             fail($sformatf("%s: gain bits %b for state %0d", when, gain_high, gain));
     endtask
@@ -187,6 +191,9 @@ module tb_majnull_ctrl;
 
             if (busy_edge < 0 && trim !== MidCodes)
                 fail($sformatf("%s: codes moved during the wait", name));
+            if (centre_en !== (cal_busy || cal_done) || outer_en !== cal_done)
+                fail($sformatf("%s: clock enables centre %b outer %b with busy %b done %b", name,
+                               centre_en, outer_en, cal_busy, cal_done));
             if (done_edge < 0 && (short_on !== 1'b1 || in_on !== 1'b0 || sel_1k !== 1'b1
                                   || sel_10k !== 1'b0 || sel_100k !== 1'b0))
                 fail($sformatf("%s: switches left calibration setting", name));
