@@ -5,7 +5,7 @@ CORE_CONFIG := signoff/majnull_core.toml
 COSIM := build/cosim/majnull_cosim.so
 RUN_FOLDER := build/run
 
-.PHONY: all cosim layout stimulus run test pytest signoff clean
+.PHONY: all cosim layout stimulus run crossed test pytest signoff clean
 
 all: cosim layout
 
@@ -45,6 +45,18 @@ stimulus:
 run: cosim layout
 	signoff sim $(SIGNOFF_CONFIG) calibrate receive --corner tt --out $(RUN_FOLDER)
 	python3 -m meas.plot_calibration $(RUN_FOLDER)/spec/calibrate/tt_sample_1/calibrate.txt build/calibration.png
+
+# Run each block's shortest bench at the crossed corners, outside CI
+# One mismatch sample stands in for the rows that have samples. The results go to
+# build/crossed/spec/table.md and are kept in doc/crossed_corners.rst.
+CROSSED_CONFIG := benches/crossed.toml
+CROSSED_BENCHES := steps noise bandwidth bias stability startup slicer calibrate
+CROSSED_CORNERS := slow_cold_high,slow_hot_low,fast_hot_low,fast_cold_high,slow_passives_fast,fast_passives_slow,logic_low,logic_high
+CROSSED_CORES ?= 4
+
+crossed: cosim layout
+	signoff sim $(CROSSED_CONFIG) $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 1 \
+		-j $(CROSSED_CORES) --out build/crossed
 
 pytest:
 	python3 -m pytest -v tests

@@ -10,10 +10,10 @@ majnull calibrate: residual input offset after calibrating the 43 dB state
 .model majnull_logic d_cosim(simulation="$ROOT/build/cosim/majnull_cosim.so" delay=100p)
 
 * photocurrent: ambient and a 1.4 uA signal through calibration, none for 1 us, then a ramp from
-* 0 to 200 nA and back, 10 us each way. The signal during calibration is the receive on-level
-* scaled to 1 kOhm; it must not reach the LNA while IN is cut off. The ramp sweeps IN from -100 to
-* +100 uV about REF and back, 5 uV a clock cycle.
-bpd vdda in i = v(since) < 1 ? 1.5u : (v(since) < 2 ? 0 : max(0, 10 - abs(v(since) - 12))*20n)
+* 25 to 175 nA and back, 7.5 us each way. The signal during calibration is the receive on-level
+* scaled to 1 kOhm; it must not reach the LNA while IN is cut off. The ramp sweeps IN from -75 to
+* +75 uV about REF and back, 5 uV a clock cycle.
+bpd vdda in i = v(since) < 1 ? 1.5u : (v(since) < 2 ? 0 : 25n + max(0, 7.5 - abs(v(since) - 9.5))*20n)
 
 .control
 set num_threads=1
@@ -28,7 +28,7 @@ save v(clk) v(xmajnull.cal_busy) v(cal_done) v(d1) v(in) v(xmajnull.xchain.ref) 
 + v(xmajnull.xchain.s1n) v(xmajnull.xchain.s2p) v(xmajnull.xchain.s2n) v(xmajnull.xchain.s3p)
 + v(xmajnull.xchain.s3n) v(xmajnull.xchain.s4p) v(xmajnull.xchain.s4n) v(xmajnull.xchain.s5p)
 + v(xmajnull.xchain.s5n) v(xmajnull.outp) v(xmajnull.outn)
-stop when v(since) > 22.5
+stop when v(since) > 17.5
 tran 2n 100u 0 20n
 set wr_singlescale
 set wr_vecnames

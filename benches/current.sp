@@ -15,11 +15,14 @@ ipd vdda in dc 100n
 .control
 set num_threads=1
 
-save i(vdda)
-tran 2n 20u 0 20n
+* average from 1 to 4 us after CAL_DONE has enabled all four comparators
+save i(vdda) v(since)
+stop when v(since) > 4.2
+tran 2n 100u 0 20n
 
-* average over 40 clock cycles once the bias has settled
-meas tran idda_mean avg i(vdda) from=10u to=20u
+meas tran from_time when v(since)=1 rise=1
+meas tran to_time when v(since)=4 rise=1
+meas tran idda_mean avg i(vdda) from=$&from_time to=$&to_time
 let idda_ua = -idda_mean*1e6
 echo "idda_ua = $&idda_ua"
 .endc

@@ -9,20 +9,20 @@ majnull receive_noisy: 64 PRBS7 bits with 1.8 nA rms of input noise
 .include benches/channel_tran.cir
 .model majnull_logic d_cosim(simulation="$ROOT/build/cosim/majnull_cosim.so" delay=100p)
 
-* photocurrent: 100 nA of ambient, 14 nA on-level, PRBS7 Manchester from 2 us after CAL_DONE
+* photocurrent: 100 nA of ambient, 14 nA on-level, PRBS7 Manchester at 1 Mbit/s from 2 us after CAL_DONE
 .include benches/stimulus/receive_noisy.inc
 
 * input noise over the record only
 * Gaussian steps held for 50 ns, in nA as volts. 2.05 nA puts 1.8 nA rms between 0 and 10 MHz,
 * the rest lies above the chain's band. trrandom repeats with the run's seed.
 vnoise noise 0 dc 0 trrandom(2 50n 0 2.05 0)
-bnoise vdda in i = v(since) > 2 && v(since) < 130 ? v(noise)*1n : 0
+bnoise vdda in i = v(since) > 2 && v(since) < 66 ? v(noise)*1n : 0
 
 .control
 set num_threads=1
 
 save v(clk) v(d2) v(cal_done) v(vddd) v(since) v(in) v(xmajnull.outp) v(xmajnull.outn)
-stop when v(since) > 130.5
+stop when v(since) > 66.5
 tran 2n 250u 0 20n
 set wr_singlescale
 set wr_vecnames

@@ -10,7 +10,7 @@ SETTLE_CYCLES = 2
 
 # the bench's photocurrent ramp, up then down, timed from CAL_DONE
 RAMP_DELAY = 2e-6
-RAMP_TIME = 10e-6
+RAMP_TIME = 7.5e-6
 STAGE_NODES = [("xmajnull.xchain.xcore.midp", "xmajnull.xchain.xcore.midn")] + [
     (f"xmajnull.xchain.s{stage}p", f"xmajnull.xchain.s{stage}n") for stage in range(1, 6)
 ] + [("xmajnull.outp", "xmajnull.outn")]

@@ -6,17 +6,16 @@ import numpy as np
 from meas import signals, stimulus, wrdata
 from meas.wrdata import MeasureError
 
-# sample each chip late, after the chain has settled
-SAMPLE_DELAY = 0.8
+# read each chip from the decision at its last clock edge, which the latch shows until the next
+SAMPLE_DELAY = 1.2
 
 
 def decode(time, data, high, start, count, bit_time=stimulus.BIT_TIME):
     """Manchester bits from the data comparator: on then off is a 1, off then on a 0, else None."""
     chip_time = bit_time / 2
-    end = start + count * bit_time
-    if time[0] > start or time[-1] < end:
-        raise MeasureError("the record does not cover every bit")
     at = start + (np.arange(2 * count) + SAMPLE_DELAY) * chip_time
+    if time[0] > start or time[-1] < at[-1]:
+        raise MeasureError("the record does not cover every bit")
     chips = signals.sample(time, data, at) > high / 2
     bits = []
     for first, second in zip(chips[0::2], chips[1::2]):

@@ -2,7 +2,8 @@
 import argparse
 from pathlib import Path
 
-BIT_TIME = 2e-6
+# 1 Mbit/s: each Manchester chip lasts two clock cycles
+BIT_TIME = 1e-6
 EDGE_TIME = 20e-9
 
 

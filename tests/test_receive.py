@@ -5,16 +5,19 @@ from meas import receive, stimulus
 from meas.wrdata import MeasureError
 
 
-def record(bits, start=10e-6, invert_chip=None):
-    # the data comparator's output, one level per chip, delayed like the chain
+CHIP = stimulus.BIT_TIME / 2
+
+
+def record(bits, start=10e-6, invert_chip=None, delay=0.5 * CHIP + 10e-9):
+    # the data comparator's output, one level per chip, from its mid-chip decision on
     chips = stimulus.manchester(bits)
     if invert_chip is not None:
         chips[invert_chip] ^= 1
-    time = np.linspace(0, start + len(bits) * 2e-6 + 2e-6, 200001)
+    time = np.linspace(0, start + len(bits) * stimulus.BIT_TIME + 2e-6, 200001)
     data = np.zeros_like(time)
     for index, chip in enumerate(chips):
-        begin = start + index * 1e-6 + 0.3e-6
-        data[(time >= begin) & (time < begin + 1e-6)] = chip * 1.2
+        begin = start + index * CHIP + delay
+        data[(time >= begin) & (time < begin + CHIP)] = chip * 1.2
     return time, data
 
 
@@ -37,6 +40,20 @@ def test_inverted_data_is_all_errors():
     time, data = record(bits)
     received = receive.decode(time, 1.2 - data, 1.2, 10e-6, 32)
     assert receive.bit_errors(received, bits) == 32
+
+
+def test_sample_misses_a_record_a_whole_chip_late():
+    bits = stimulus.prbs7(32)
+    time, data = record(bits, delay=1.5 * CHIP)
+    assert receive.bit_errors(receive.decode(time, data, 1.2, 10e-6, 32), bits) > 8
+
+
+def test_record_ending_before_the_last_read_fails():
+    bits = stimulus.prbs7(32)
+    time, data = record(bits)
+    keep = time < 10e-6 + 32 * stimulus.BIT_TIME + 0.1 * CHIP
+    with pytest.raises(MeasureError):
+        receive.decode(time[keep], data[keep], 1.2, 10e-6, 32)
 
 
 def test_short_record_fails():
