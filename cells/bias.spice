@@ -1,17 +1,33 @@
 * Bias block
 .subckt bias ibias vtail vb sink eaout tailin vdda vssa
 
-* sink IBIAS in 20 stacked diode units of 100 nA, 10 um long for matching
+* sink IBIAS in 20 strings of 100 nA, each eight 4 um by 10 um devices in series
+* The sink below is one string of the same build, so it copies the input with no systematic error,
+* and 6400 um2 of gate here against 320 um2 in the sink keeps the pair within 0.3 % per sigma.
 xinputcas ibias ibias stack vssa sg13_lv_nmos w=10u l=10u ng=20
-xinput stack stack vssa vssa sg13_lv_nmos w=10u l=10u ng=20
+xinput1 stack stack in1 vssa sg13_lv_nmos w=80u l=10u ng=160
+xinput2 in1 stack in2 vssa sg13_lv_nmos w=80u l=10u ng=160
+xinput3 in2 stack in3 vssa sg13_lv_nmos w=80u l=10u ng=160
+xinput4 in3 stack in4 vssa sg13_lv_nmos w=80u l=10u ng=160
+xinput5 in4 stack in5 vssa sg13_lv_nmos w=80u l=10u ng=160
+xinput6 in5 stack in6 vssa sg13_lv_nmos w=80u l=10u ng=160
+xinput7 in6 stack in7 vssa sg13_lv_nmos w=80u l=10u ng=160
+xinput8 in7 stack vssa vssa sg13_lv_nmos w=80u l=10u ng=160
 
 * filter the input node with 0.94 pF
 * It also keeps the transient solver off this stiff node, where it stalled after the supply ramp.
 xcinput ibias vssa cap_cmim w=25u l=25u
 
-* sink 100 nA with one cascoded unit, whose drain then matches the input
+* sink 100 nA with one cascoded string, whose drain then matches the input
 xsinkcas sink ibias sinkmid vssa sg13_lv_nmos w=0.5u l=10u
-xsink sinkmid stack vssa vssa sg13_lv_nmos w=0.5u l=10u
+xsink1 sinkmid stack sk1 vssa sg13_lv_nmos w=4u l=10u ng=8
+xsink2 sk1 stack sk2 vssa sg13_lv_nmos w=4u l=10u ng=8
+xsink3 sk2 stack sk3 vssa sg13_lv_nmos w=4u l=10u ng=8
+xsink4 sk3 stack sk4 vssa sg13_lv_nmos w=4u l=10u ng=8
+xsink5 sk4 stack sk5 vssa sg13_lv_nmos w=4u l=10u ng=8
+xsink6 sk5 stack sk6 vssa sg13_lv_nmos w=4u l=10u ng=8
+xsink7 sk6 stack sk7 vssa sg13_lv_nmos w=4u l=10u ng=8
+xsink8 sk7 stack vssa vssa sg13_lv_nmos w=4u l=10u ng=8
 
 * draw 1 uA through R_ref with ten cascoded units
 xchaincas gate2 ibias chainmid vssa sg13_lv_nmos w=5u l=10u ng=10
