@@ -101,7 +101,7 @@ xvbres vbgate vssa vssa rppd w=0.5u l=300u
 * hold VB with a flipped voltage follower that sinks the photocurrent
 * The follower carries a fixed 0.5 uA, so its VSG stays put, and the shunt takes whatever current
 * enters VB. The capacitor across the follower makes the shunt a diode at high frequency, as the
-* loop's compensation; no stability bench covers this loop yet.
+* loop's compensation.
 xvbfollow vbfold vbgate vb vb sg13_lv_pmos w=1u l=8u
 xvbfoldsink vbfold stack vssa vssa sg13_lv_nmos w=2.5u l=10u ng=5
 xvbshunt vb vbfold vssa vssa sg13_lv_nmos w=1u l=1u
