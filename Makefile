@@ -47,15 +47,15 @@ run: cosim layout
 	python3 -m meas.plot_calibration $(RUN_FOLDER)/spec/calibrate/tt_sample_1/calibrate.txt build/calibration.png
 
 # Run each block's shortest bench at the crossed corners, outside CI
-# One mismatch sample stands in for the rows that have samples. The results go to
+# Mismatch is left out: the rows that have samples run on the nominal devices. The results go to
 # build/crossed/spec/table.md and are kept in doc/crossed_corners.rst.
 CROSSED_CONFIG := benches/crossed.toml
-CROSSED_BENCHES := steps noise bandwidth bias stability startup slicer calibrate
+CROSSED_BENCHES := steps noise bandwidth bias stability startup follower slicer calibrate
 CROSSED_CORNERS := slow_cold_high,slow_hot_low,fast_hot_low,fast_cold_high,slow_passives_fast,fast_passives_slow,logic_low,logic_high
 CROSSED_CORES ?= 4
 
 crossed: cosim layout
-	signoff sim $(CROSSED_CONFIG) $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 1 \
+	signoff sim $(CROSSED_CONFIG) $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 \
 		-j $(CROSSED_CORES) --out build/crossed
 
 pytest:

@@ -10,10 +10,11 @@ majnull calibrate: residual input offset after calibrating the 43 dB state
 .model majnull_logic d_cosim(simulation="$ROOT/build/cosim/majnull_cosim.so" delay=100p)
 
 * photocurrent: ambient and a 1.4 uA signal through calibration, none for 1 us, then a ramp from
-* 25 to 175 nA and back, 7.5 us each way. The signal during calibration is the receive on-level
-* scaled to 1 kOhm; it must not reach the LNA while IN is cut off. The ramp sweeps IN from -75 to
-* +75 uV about REF and back, 5 uV a clock cycle.
-bpd vdda in i = v(since) < 1 ? 1.5u : (v(since) < 2 ? 0 : 25n + max(0, 7.5 - abs(v(since) - 9.5))*20n)
+* 27.5 to 172.5 nA and back, 7.5 us each way. The signal during calibration is the receive
+* on-level scaled to 1 kOhm; it must not reach the LNA while IN is cut off. The ramp sweeps IN
+* from -72.5 to +72.5 uV about REF and back, 5 uV a clock cycle. Its decisions fall midway between
+* multiples of 5 uV, so a residual near zero lies between two reads and not on one.
+bpd vdda in i = v(since) < 1 ? 1.5u : (v(since) < 2 ? 0 : 27.5n + max(0, 7.25 - abs(v(since) - 9.5))*20n)
 
 .control
 set num_threads=1

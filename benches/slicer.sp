@@ -2,11 +2,11 @@ slicer threshold testbench
 .include cells/slicer.spice
 
 * stimulus switches and the window centres that the control block fills in
-.param ramp_on=0 decide_on=0
+.param ramp_on=0 decide_on=0 hold_on=0
 .param centre0=-0.05 centre1=0 centre2=0.1 centre3=0.2
 .param window0=7.5m window1=5m window2=10m window3=15m
 .param thr0=-0.05 thr1=0 thr2=0.1 thr3=0.2
-.param period=250n ramp_start=13u
+.param period=250n ramp_start=13u hold_start=14.15u
 
 * supply ramp, with the slicer's own VDDA current through vislicer
 vdda vdda 0 pwl(0 0 10u {vdd})
@@ -27,9 +27,11 @@ cref vdda iref 1p
 vclk clk_source 0 pulse(0 {vddd} 12u 2n 2n 123n {period})
 rclk clk_source clk 50
 
-* every comparator clocked, enables at VDDD level
-venable enable_source 0 {vddd}
-renable enable_source enable 1k
+* enables at VDDD level, the outer one dropped for part of the hold run
+venable_centre centre_source 0 {vddd}
+rcentre centre_source centre_en 1k
+venable_outer outer_source 0 pwl(0 {vddd} {hold_start} {vddd} {hold_start+2n} {vddd*(1-hold_on)})
+router outer_source outer_en 1k
 
 * pga3 output stand-in: 60 kOhm legs from VDDA - 0.21 V, 0.1 pF each
 vcm vdda cm 0.21
@@ -40,7 +42,7 @@ rn source_n outn 60k
 cp outp 0 0.1p
 cn outn 0 0.1p
 
-* differential input, the sum of the ramp and the overdrive steps
+* differential input, the sum of the ramp, the overdrive steps and the hold run
 * The ramp crosses each window at 1 mV a cycle going up and 2 mV a cycle coming down, and runs
 * at up to 20 mV a cycle between windows. Times are in clock cycles from ramp_start.
 vramp diff steps pwl(
@@ -69,7 +71,7 @@ vramp diff steps pwl(
 * 1 mV overdrive steps, six cycles for each comparator
 * Each value is set 130 ns after a rising edge and decided at the next one. Two cycles below
 * the threshold let the input settle after the jump, then four alternate about it.
-vsteps steps 0 pwl(
+vsteps steps hold pwl(
 + 0 {(thr0-1m)*decide_on}
 + {12u+3*period+130n} {(thr0-1m)*decide_on}
 + {12u+5*period+130n} {(thr0-1m)*decide_on} {12u+5*period+131n} {(thr0+1m)*decide_on}
@@ -92,7 +94,12 @@ vsteps steps 0 pwl(
 + {12u+25*period+130n} {(thr3-1m)*decide_on} {12u+25*period+131n} {(thr3+1m)*decide_on}
 + {12u+26*period+130n} {(thr3+1m)*decide_on} {12u+26*period+131n} {(thr3-1m)*decide_on})
 
-xslicer outp outn clk enable enable iref vtail d0 d1 d2 d3 vdda_slicer 0 slicer
+* hold run: input at 0, then +150 mV, then with the outer clock stopped -100 mV and +250 mV
+vhold hold 0 pwl(0 0 13.63u 0 13.631u {0.15*hold_on} {hold_start+130n} {0.15*hold_on}
++ {hold_start+131n} {-0.1*hold_on} {hold_start+5*period+130n} {-0.1*hold_on}
++ {hold_start+5*period+131n} {0.25*hold_on})
+
+xslicer outp outn clk centre_en outer_en iref vtail d0 d1 d2 d3 vdda_slicer 0 slicer
 
 * The 1 TOhm shunt on every node (about 1 pA) stops the solver stalling on some clock edges
 * at fast_hot.
@@ -175,5 +182,13 @@ reset
 save v(clk) v(outp) v(outn) v(d0) v(d1) v(d2) v(d3) v(vdda)
 tran 1n 19.2u 0 5n
 wrdata decide.txt v(clk) v(outp) v(outn) v(d0) v(d1) v(d2) v(d3) v(vdda)
+
+* hold the outer decisions with their clock stopped, and watch the kick at a steady input
+alterparam decide_on = 0
+alterparam hold_on = 1
+reset
+save v(clk) v(outp) v(outn) v(d0) v(d1) v(d2) v(d3) v(vdda) v(outer_en) v(hold)
+tran 1n 16.6u 0 5n
+wrdata hold.txt v(clk) v(outp) v(outn) v(d0) v(d1) v(d2) v(d3) v(vdda) v(outer_en) v(hold)
 .endc
 .end

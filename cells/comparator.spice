@@ -1,14 +1,13 @@
 * four-input StrongARM comparator
 .subckt comparator inp inn refp refn clk q vdda vssa
 
-* gate isolation
-* The clock edge pulls tens of fC out of each input gate. Equal 40 kOhm resistors keep that
-* charge on the gate for the first nanoseconds, so all four gates drop alike whatever drives
-* them, and the reference keeps its one-for-one weight against the signal.
-xgate_sp gate_sp inp vssa rppd w=0.5u l=77.6u
-xgate_sn gate_sn inn vssa rppd w=0.5u l=77.6u
-xgate_rp gate_rp refp vssa rppd w=0.5u l=77.6u
-xgate_rn gate_rn refn vssa rppd w=0.5u l=77.6u
+* gate resistors, 2 kOhm
+* Isolated by 40 kOhm, a precharging comparator lifted its gates past VDDA at clock edges and
+* channel runs stopped in the solver. 2 kOhm ties the gates to their drivers.
+xgate_sp gate_sp inp vssa rppd w=0.5u l=3.88u
+xgate_sn gate_sn inn vssa rppd w=0.5u l=3.88u
+xgate_rp gate_rp refp vssa rppd w=0.5u l=3.88u
+xgate_rn gate_rn refn vssa rppd w=0.5u l=3.88u
 
 * clocked tails, one for each pair
 * 6 kOhm of degeneration sets each pair's current, so a common-mode difference between the

@@ -10,9 +10,9 @@ xrcm vdda top vssa rppd w=1u l=79.8u
 xtrim top legp legn x1 x1b x2 x2b x3 x3b vdda vssa trim lunit={lunit} wswitch=8u
 
 * loads for a gain of 2
-* The leg is 1.17 R_ref because the pair's output resistance takes 12 % of the gain and the
-* servo's long replica sets gm 4 % low. Each load gives up the length that its trim's mean
-* adds, so every stage has the same leg.
+* The leg is 1.17 R_ref, set at tt for a gain of 2 once the pair's output resistance has taken
+* about 12 % of it. Each load gives up the length that its trim's mean adds, so every stage has
+* the same leg.
 xrloadp legp outp vssa rppd w=1u l={134.5u-3.5*lunit}
 xrloadn legn outn vssa rppd w=1u l={134.5u-3.5*lunit}
 

@@ -195,3 +195,53 @@ Figures come from schematic simulations at the typical corner unless the entry s
      - The floating common-source node fell at the rising edge and drew gate charge, which moved
        the 60 kOhm chain side more than the decoupled ladder taps.
      - Tails kept on through reset, then stopped once the latch decided. Not adopted, see above.
+   * - A comparator with a continuous preamplifier in front of a small StrongARM (degenerated
+       differential-difference pair, 650 kOhm rppd loads, tails on the servo's gate) met its rows
+       on the slicer bench at tt: thresholds -49.3, 0.4, 99.0 and 193.2 mV, 1.0 mV of hysteresis,
+       the 1 mV overdrive run passed, 72 uV of kick left before the next edge, 12.0 uA for the
+       slicer. In the calibrate bench at tt the chain outputs still sat at VDDA 10 us after the
+       supply ramp, the search drove the codes of stages 3 to 6 to the end of their range, and
+       the second sample stopped in the solver at 51.6 us on node ``ibias``.
+     - Eight preamplifier tails of 2 um by 24 um put 2.7 pF on the servo's tail gate, about four
+       times the chain's own tails, and the servo took about 20 us to start instead of 8 us. The
+       startup bench loads ``vtail`` with copies of the chain's tails only, so it did not show it.
+     - Not adopted. See the two entries below.
+   * - The same comparator with its tails on a local mirror of ``vtail`` (one 2 um by 24 um device
+       on the servo's gate, a pMOS mirror and a local diode) stopped in the solver on the slicer
+       bench at rising clock edges ("trouble with node vtail", 27.5 us nominal, 38.3 us on sample
+       1), and the receive bench stopped at 21.4 us.
+     - Not traced. The local diode node carries the kick of eight tails and is fed by 0.3 uA.
+     - Not adopted.
+   * - The same comparator with its tails mirrored from the ladder's IREF diode (2 um by 4 um)
+       stopped in the solver on the slicer bench on both mismatch samples at tt (17.4 and 26.9 us,
+       and again in the deck's later runs), and the calibrate bench stopped at 20.5 us on sample 2.
+       The remaining runs were stopped by hand.
+     - Not traced. The tails' kick now reaches the ladder's mirror node, which sets every tap.
+     - Not adopted. The slicer keeps the StrongARM with isolated gates, and the threshold rows
+       stay open after the double-tail comparator and these two preamplifier variants.
+   * - reltol 1e-3 with xtrtol 50 in the channel fixture: the calibrate bench at tt chose other
+       codes than at 1e-4 on sample 1 (4 3 6 4 7 4 4 against 3 6 5 6 5 4 5), stopped at 51.1 us
+       on sample 2, and the receive bench's calibration left the chain output at +214 mV, so
+       every bit read high.
+     - Newton stops within about 1 mV at a 1 V node at reltol 1e-3, which is the size of the
+       last stages' trim steps at the chain output; a loose truncation tolerance on top lets the
+       latch's decisions drift.
+     - reltol stays at 1e-4 on every channel bench, with xtrtol 50.
+   * - A bench clock without breakpoints (a tanh of a sine, 2 ns edges) cut the timepoints of the
+       channel's first 16 us by a third and then stopped the calibrate run in the solver at
+       16.0 us, in the search.
+     - Without the breakpoints at the clock's corners ngspice no longer drops to first order at
+       each edge, and the comparator's regeneration did not converge at second order.
+     - The bench clock stays a pulse source with 2 ns edges.
+   * - With the comparators' clock enable in place, channel runs at tt stopped in the solver at
+       rising clock edges: receive at 17.9 us (xtrtol 7), 39.6, 42.6 and 44.1 us, and calibrate on
+       sample 2 at 29.9 us (xtrtol 50). Twice the log showed the centre comparator's isolated
+       gate past the resistor model's vmax just before the stop.
+     - Not traced further. A precharging StrongARM lifts its 40 kOhm-isolated gates past VDDA,
+       the cause of the earlier stop at 9.6 us, and Gear integration had carried every run of the
+       previous CI past it. The enable changed the clock buffers and leaves the outer comparators
+       in precharge for the whole search.
+     - Restoring the buffers' edge rate (1 um of pMOS for each comparator driven) and rshunt
+       1e12 did not help: a receive run still stopped at 39.6 us. The gate resistors were cut to
+       2 kOhm, and the same calibrate and receive decks ran through on the nominal devices and
+       both samples.

@@ -23,6 +23,19 @@ def decode(time, data, high, start, count, bit_time=stimulus.BIT_TIME):
     return bits
 
 
+def eye_opening(time, output, start, bits, bit_time=stimulus.BIT_TIME, before=2e-9):
+    """Lowest on-chip output less the highest off-chip output, read just before each chip ends."""
+    chips = np.asarray(stimulus.manchester(bits))
+    if chips.min() == chips.max():
+        raise MeasureError("the pattern needs on and off chips")
+    chip_time = bit_time / 2
+    at = start + (np.arange(chips.size) + 1) * chip_time - before
+    if time[0] > start or time[-1] < at[-1]:
+        raise MeasureError("the record does not cover every chip")
+    levels = signals.sample(time, output, at)
+    return float(levels[chips == 1].min() - levels[chips == 0].max())
+
+
 def bit_errors(received, sent):
     if len(received) != len(sent):
         raise MeasureError("received and sent bit counts differ")
@@ -38,7 +51,8 @@ def main():
     folder = wrdata.run_dir()
     print(f"reading {folder / (arguments.bench + '.txt')}", flush=True)
     columns = wrdata.read(folder / f"{arguments.bench}.txt",
-                          required=["time", "d2", "cal_done", "vddd"])
+                          required=["time", "d2", "cal_done", "vddd", "xmajnull.outp",
+                                    "xmajnull.outn"])
     time = columns["time"]
     high = float(columns["vddd"][-1])
 
@@ -46,10 +60,15 @@ def main():
     start = done + stimulus.RECORD_DELAY
     print(f"calibration done at {done * 1e6:.2f} us", flush=True)
 
+    sent = stimulus.prbs7(count)
     received = decode(time, columns["d2"], high, start, count)
-    errors = bit_errors(received, stimulus.prbs7(count))
+    errors = bit_errors(received, sent)
     print(f"compared {count} bits", flush=True)
     wrdata.emit("bit_errors", errors)
+
+    # print the chain output's eye at the decisions beside the count
+    output = columns["xmajnull.outp"] - columns["xmajnull.outn"]
+    wrdata.emit("eye_mv", eye_opening(time, output, start, sent) * 1e3)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Slicer thresholds, decision time and supply current"""
+"""Slicer thresholds, decision time, supply current, kickback and clock enables"""
 import numpy as np
 
 from meas.wrdata import MeasureError, emit, read, run_dir
@@ -10,6 +10,10 @@ OVERDRIVE_LIMIT = 2e-3
 TOGGLES_NEEDED = 4
 RAMP_COLUMNS = ["time", "v(clk)", "v(outp)", "v(outn)", "v(vdda)", "i(vislicer)"]
 DECIDE_COLUMNS = ["time", "v(clk)", "v(outp)", "v(outn)", "v(vdda)"]
+HOLD_COLUMNS = DECIDE_COLUMNS + ["v(outer_en)", "v(hold)"]
+QUIET_BEFORE = 10e-9
+OUTER = (0, 2, 3)
+CENTRE = 1
 
 
 def outputs(count=COMPARATORS):
@@ -124,6 +128,52 @@ def mean_current(table):
     return np.trapezoid(current[keep], time[keep]) / span
 
 
+def kick_settled(table):
+    """Largest change of the input from its unclocked value, just before each edge at a steady input."""
+    time = table["time"]
+    edges = clock_edges(table)
+    first = edges[0]
+    hold = table["v(hold)"]
+    steady = np.interp(first - QUIET_BEFORE, time, hold)
+    changed = np.nonzero((time > first) & (np.abs(hold - steady) > 1e-6))[0]
+    if len(changed) == 0:
+        raise MeasureError("the hold input never leaves its steady value")
+    later = edges[(edges > first) & (edges - SAMPLE_BEFORE < time[changed[0]])]
+    if len(later) < 2:
+        raise MeasureError("fewer than two clock edges at a steady input")
+    difference = table["v(outp)"] - table["v(outn)"]
+    quiet = np.interp(first - QUIET_BEFORE, time, difference)
+    before = np.interp(later - SAMPLE_BEFORE, time, difference)
+    return np.max(np.abs(before - quiet))
+
+
+def hold_errors(table):
+    """Outer decisions that moved, and centre decisions that were wrong, with the outer clock off."""
+    time = table["time"]
+    edges = clock_edges(table)
+    supply = np.interp(edges, time, table["v(vdda)"])
+    enable = np.interp(edges, time, table["v(outer_en)"]) > 0.5 * supply
+    if enable.all() or not enable[0]:
+        raise MeasureError("the outer enable never falls after the run starts")
+    off = edges[np.argmax(~enable):]
+    off = off[off <= time[-1] - 0.5 * PERIOD]
+    if len(off) < 2:
+        raise MeasureError("fewer than two clock edges with the outer clock off")
+    level = np.interp(off, time, table["v(vdda)"])
+    inputs = np.interp(off - SAMPLE_BEFORE, time, table["v(outp)"] - table["v(outn)"])
+    if not ((inputs > 0).any() and (inputs < 0).any()):
+        raise MeasureError("the input does not cross zero with the outer clock off")
+    errors = 0
+    for index in OUTER:
+        name = f"v(d{index})"
+        held = np.interp(off[0] - SAMPLE_BEFORE, time, table[name])
+        after = np.interp(off + 0.5 * PERIOD, time, table[name])
+        errors += int(np.sum((after > 0.5 * level) != (held > 0.5 * level)))
+    centre = np.interp(off + 0.5 * PERIOD, time, table[f"v(d{CENTRE})"]) > 0.5 * level
+    errors += int(np.sum(centre != (inputs > 0)))
+    return errors
+
+
 def main():
     folder = run_dir()
     print("reading the ramp run", flush=True)
@@ -131,13 +181,26 @@ def main():
     rising, falling = thresholds(ramp)
     print("reading the overdrive run", flush=True)
     decide = read(folder / "decide.txt", DECIDE_COLUMNS + outputs())
-    delay = decide_delay(decide, rising)
+    print("reading the hold run", flush=True)
+    hold = read(folder / "hold.txt", HOLD_COLUMNS + outputs())
+    kick = kick_settled(hold)
+    errors = hold_errors(hold)
 
+    emit("islicer_ua", mean_current(ramp) * 1e6)
+    emit("kick_settled_uv", kick * 1e6)
+    emit("hold_errors", errors)
+
+    # Withhold the thresholds of a slicer that fails the overdrive run
+    # Its ramp thresholds would hide the memory, so the threshold rows go unmeasured instead.
+    try:
+        delay = decide_delay(decide, rising)
+    except MeasureError as refusal:
+        print(f"thresholds withheld: {refusal}", flush=True)
+        return
     for index, value in enumerate(rising):
         emit(f"thr{index}_mv", value * 1e3)
     emit("hyst_mv", np.max(np.abs(rising - falling)) * 1e3)
     emit("decide_ns", delay * 1e9)
-    emit("islicer_ua", mean_current(ramp) * 1e6)
 
 
 if __name__ == "__main__":

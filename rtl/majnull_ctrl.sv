@@ -24,9 +24,10 @@ module majnull_ctrl (
     output logic        outer_en
 );
 
-    // The benches release reset at 90 % of VDDA, and the servo's tails settle within 7.6 us
-    // of that point at every corner (startup bench), so 40 cycles leave 2.4 us to spare.
-    localparam int WaitCycles = 40;
+    // The benches release reset at 90 % of VDDA, and the servo's tails settle within 8.2 us
+    // of that point at the locked corners and 9.2 us at the crossed ones (startup bench), so
+    // 48 cycles leave 2.8 us to spare.
+    localparam int WaitCycles = 48;
     localparam int WaitWidth = $clog2(WaitCycles);
     localparam int SettleCycles = 2;
     localparam int SingleStages = 3;

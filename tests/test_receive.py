@@ -63,6 +63,51 @@ def test_short_record_fails():
         receive.decode(time, data, 1.2, 10e-6, 40)
 
 
+def chain_output(bits, start=10e-6, on=0.2, offset=0.0, tau=60e-9):
+    # chain output differential, each chip settling from the last with one time constant
+    chips = stimulus.manchester(bits)
+    time = np.linspace(0, start + len(bits) * stimulus.BIT_TIME + 2e-6, 400001)
+    output = np.full_like(time, offset)
+    level = offset
+    for index, chip in enumerate(chips):
+        begin = start + index * CHIP
+        inside = (time >= begin) & (time < begin + CHIP)
+        target = offset + chip * on
+        output[inside] = target + (level - target) * np.exp(-(time[inside] - begin) / tau)
+        level = output[inside][-1]
+    output[time >= start + len(chips) * CHIP] = level
+    return time, output
+
+
+def test_eye_of_a_settled_record_is_the_on_level():
+    print("eye of a 200 mV record with a 60 ns time constant")
+    bits = stimulus.prbs7(32)
+    time, output = chain_output(bits)
+    assert receive.eye_opening(time, output, 10e-6, bits) == pytest.approx(0.2, rel=0.01)
+
+
+def test_eye_ignores_an_offset_and_shrinks_with_a_slow_chain():
+    bits = stimulus.prbs7(32)
+    time, output = chain_output(bits, offset=0.05)
+    assert receive.eye_opening(time, output, 10e-6, bits) == pytest.approx(0.2, rel=0.01)
+    time, output = chain_output(bits, tau=400e-9)
+    assert 0.03 < receive.eye_opening(time, output, 10e-6, bits) < 0.12
+
+
+def test_inverted_output_closes_the_eye():
+    bits = stimulus.prbs7(32)
+    time, output = chain_output(bits)
+    assert receive.eye_opening(time, -output, 10e-6, bits) == pytest.approx(-0.2, rel=0.01)
+
+
+def test_eye_of_a_short_record_fails():
+    bits = stimulus.prbs7(32)
+    time, output = chain_output(bits)
+    keep = time < 10e-6 + 31 * stimulus.BIT_TIME
+    with pytest.raises(MeasureError):
+        receive.eye_opening(time[keep], output[keep], 10e-6, bits)
+
+
 def test_count_mismatch_fails():
     with pytest.raises(MeasureError):
         receive.bit_errors([1, 0], [1, 0, 1])

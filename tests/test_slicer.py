@@ -166,6 +166,8 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
     write(tmp_path / "ramp.txt", ramp, slicer.RAMP_COLUMNS + slicer.outputs())
     decide = build(decide_inputs(THRESHOLDS), THRESHOLDS, THRESHOLDS, [3e-9] * 4, step=0.05e-9)
     write(tmp_path / "decide.txt", decide, slicer.DECIDE_COLUMNS + slicer.outputs())
+    hold = build_hold(hold_inputs(), 9, kick=decaying(1e-3))
+    write(tmp_path / "hold.txt", hold, slicer.HOLD_COLUMNS + slicer.outputs())
     slicer.main()
     figures = {}
     for line in capsys.readouterr().out.splitlines():
@@ -177,3 +179,126 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
     assert figures["decide_ns"] == pytest.approx(3.9, abs=0.1)
     assert figures["islicer_ua"] == pytest.approx(8.0, rel=1e-3)
     assert figures["hyst_mv"] <= 2.0
+    assert figures["kick_settled_uv"] == pytest.approx(7.0, rel=0.05)
+    assert figures["hold_errors"] == 0
+
+
+def test_main_withholds_thresholds_after_a_wrong_decision(tmp_path, monkeypatch, capsys):
+    print("whole script with a data comparator that misses its 1 mV steps")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    ramp = build(ramp_inputs(0.0005), THRESHOLDS, THRESHOLDS, [2e-9] * 4)
+    write(tmp_path / "ramp.txt", ramp, slicer.RAMP_COLUMNS + slicer.outputs())
+    shifted = list(THRESHOLDS)
+    shifted[2] += 1.5e-3
+    decide = build(decide_inputs(THRESHOLDS), shifted, shifted, [3e-9] * 4, step=0.05e-9)
+    write(tmp_path / "decide.txt", decide, slicer.DECIDE_COLUMNS + slicer.outputs())
+    hold = build_hold(hold_inputs(), 9, kick=decaying(1e-3))
+    write(tmp_path / "hold.txt", hold, slicer.HOLD_COLUMNS + slicer.outputs())
+    slicer.main()
+    output = capsys.readouterr().out
+    names = [line.split(" = ")[0] for line in output.splitlines() if " = " in line]
+    assert "kick_settled_uv" in names and "hold_errors" in names
+    assert not any(name.startswith("thr") for name in names)
+    assert "decide_ns" not in names
+    assert "thresholds withheld: v(d2)" in output
+
+
+def build_hold(inputs, disable_at, kick=None, stuck=None):
+    """A hold run: outer outputs frozen from edge disable_at on, and a kick after every edge.
+
+    kick(k, t) gives the kick on V(outp) - V(outn) a time t after edge k; stuck names an outer
+    comparator that keeps deciding while its clock is off.
+    """
+    table = build(inputs, THRESHOLDS, THRESHOLDS, [2e-9] * 4)
+    time = table["time"]
+    held = np.asarray(inputs)[np.clip(np.searchsorted(
+        START + (np.arange(len(inputs)) - 1) * PERIOD + 130e-9, time, side="right") - 1,
+        0, len(inputs) - 1)]
+    table["v(hold)"] = held
+    off = START + disable_at * PERIOD - 100e-9
+    table["v(outer_en)"] = np.where(time < off, SUPPLY, 0.0)
+    for index in slicer.OUTER:
+        if index == stuck:
+            continue
+        name = f"v(d{index})"
+        frozen = np.interp(off, time, table[name])
+        table[name] = np.where(time < off, table[name], frozen)
+    if kick is not None:
+        extra = np.zeros_like(time)
+        for number in range(len(inputs)):
+            edge = START + number * PERIOD
+            after = time >= edge
+            extra[after] = extra[after] + kick(number, time[after] - edge)
+        table["v(outp)"] = table["v(outp)"] + 0.5 * extra
+        table["v(outn)"] = table["v(outn)"] - 0.5 * extra
+    return table
+
+
+def hold_inputs():
+    return [0.0] * 6 + [0.15] * 2 + [-0.1] * 5 + [0.25] * 3
+
+
+def decaying(amplitude, tau=50e-9):
+    return lambda number, after: amplitude * np.exp(-after / tau)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_kick_settled_matches_a_known_decay(sign):
+    print(f"1 mV kick of sign {sign}, 50 ns decay, read 2 ns before the next edge")
+    table = build_hold(hold_inputs(), 9, kick=decaying(sign * 1e-3))
+    expected = 1e-3 * np.exp(-248e-9 / 50e-9) / (1 - np.exp(-250e-9 / 50e-9))
+    assert slicer.kick_settled(table) == pytest.approx(expected, rel=0.05)
+
+
+@pytest.mark.parametrize("largest", [1, 4])
+def test_kick_settled_takes_the_largest_edge(largest):
+    print(f"edge {largest} kicks ten times harder than the others")
+
+    def kick(number, after):
+        amplitude = 1e-3 if number == largest else 1e-4
+        return amplitude * np.exp(-after / 20e-9) + (5e-6 if number == largest else 0.0)
+
+    table = build_hold(hold_inputs(), 9, kick=kick)
+    assert slicer.kick_settled(table) == pytest.approx(5e-6, rel=0.05)
+
+
+def test_kick_settled_is_zero_without_a_kick():
+    print("no kick at all")
+    table = build_hold(hold_inputs(), 9)
+    assert slicer.kick_settled(table) < 1e-9
+
+
+def test_hold_counts_no_error_on_a_good_slicer():
+    print("outer outputs frozen, centre deciding")
+    table = build_hold(hold_inputs(), 9)
+    assert slicer.hold_errors(table) == 0
+
+
+@pytest.mark.parametrize("stuck", [0, 3])
+def test_hold_counts_an_outer_comparator_that_keeps_deciding(stuck):
+    print(f"comparator {stuck} keeps its clock")
+    table = build_hold(hold_inputs(), 9, stuck=stuck)
+    assert slicer.hold_errors(table) >= 1
+
+
+def test_hold_counts_a_stuck_centre_comparator():
+    print("centre output frozen too")
+    table = build_hold(hold_inputs(), 9)
+    frozen = np.interp(START + 8 * PERIOD, table["time"], table["v(d1)"])
+    table["v(d1)"] = np.where(table["time"] < START + 8 * PERIOD, table["v(d1)"], frozen)
+    assert slicer.hold_errors(table) >= 1
+
+
+def test_hold_fails_when_the_enable_never_falls():
+    print("outer enable high throughout")
+    table = build_hold(hold_inputs(), 9)
+    table["v(outer_en)"] = np.full_like(table["time"], SUPPLY)
+    with pytest.raises(MeasureError):
+        slicer.hold_errors(table)
+
+
+def test_kick_fails_when_the_input_never_steadies():
+    print("hold input moving from the first edge")
+    table = build_hold([0.01 * number for number in range(16)], 9)
+    with pytest.raises(MeasureError):
+        slicer.kick_settled(table)

@@ -5,7 +5,7 @@
 module tb_majnull_ctrl;
 
     localparam real Period = 250.0;
-    localparam int WaitCycles = 40;
+    localparam int WaitCycles = 48;
     localparam int CycleLimit = 160;
     localparam int NoiselessCycles = 87;
     localparam int WorstCycles = 159;

@@ -81,6 +81,7 @@ cocotb and numpy. `.ci/run` installs the packages and runs the tests.
 |---|---|
 | `make run` | builds the co-simulated controller and the core's layout, calibrates the channel at the typical corner on both mismatch samples and receives 32 bits; prints the residual offset, the calibration cycles and the bit errors, and writes `build/calibration.png` |
 | `make test` | runs pytest, then `signoff run` on `signoff/majnull_core.toml` and `signoff/majnull.toml`, prints `signoff/pending`, and fails unless both verdicts are SIGNOFF PASS or SIGNOFF OPEN |
+| `make crossed` | runs each block's shortest bench at the crossed corners of `benches/crossed.toml` (outside CI); the results are kept in `doc/crossed_corners.rst` |
 
 `signoff` judges every row of the specification at the typical, slow_cold and fast_hot corners.
 `signoff/majnull_core.toml` judges the drawn core alone (DRC, LVS, extraction and its gain step),
@@ -100,7 +101,7 @@ While you design, `signoff sim signoff/majnull.toml BENCH --corner tt` runs one 
 | `meas/` | measurement scripts that the benches run after ngspice |
 | `tests/` | pytest tests, the controller's testbench and the planted faults |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design failures, the design review and the core's layout picture (`make doc/core_layout.png`) |
+| `doc/` | design failures, the design review, the crossed corners and the core's layout picture (`make doc/core_layout.png`) |
 
 ## CPU time
 
