@@ -14,9 +14,10 @@ majnull receive_noisy: 64 PRBS7 bits with 1.8 nA rms of input noise
 
 * input noise over the record only
 * Gaussian steps held for 125 ns, in nA as volts. 1.89 nA puts 1.8 nA rms between 0 and 10 MHz,
-* the rest lies above the chain's band. The steps fall on the clock source's corners, so they add
-* no breakpoints of their own. trrandom repeats with the run's seed.
-vnoise noise 0 dc 0 trrandom(2 125n 0 1.89 0)
+* the rest lies above the chain's band. Each step falls 1 ns into a clock edge, where the solver
+* already takes short steps. Steps on the edges' corners stopped the solver at 250 ns, where two
+* breakpoints met. trrandom repeats with the run's seed.
+vnoise noise 0 dc 0 trrandom(2 125n 1n 1.89 0)
 bnoise vdda in i = v(since) > 2 && v(since) < 66 ? v(noise)*1n : 0
 
 .control

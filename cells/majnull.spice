@@ -14,11 +14,14 @@ xchain in outp outn vb vtail
 * slicer
 xslicer outp outn clk centre_en outer_en iref vtail d0 d1 d2 d3 vdda vssa slicer
 
-* pins into the controller
+* pins into the controller, with hysteresis
+* Between 30 and 70 % of VDDD the bridge reports an unknown level, which the controller ignores,
+* so an input that lingers at mid-supply (a comparator output near balance) makes one event and
+* not a string of them.
 abridge_in [clk rst_n d1 gain3 gain2 gain1 gain0 sense1 sense0 cal_all]
 + [logic_clk logic_rst_n logic_centre logic_gain3 logic_gain2 logic_gain1 logic_gain0
 + logic_sense1 logic_sense0 logic_cal_all] logic_in
-.model logic_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=50p fall_delay=50p)
+.model logic_in adc_bridge(in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=50p fall_delay=50p)
 
 * controller, co-simulated; the bench defines the model majnull_logic
 * The wrapper keeps the clock enables, cal_busy and cal_done in a vector of their own, listed first.

@@ -106,10 +106,11 @@ Second review
      - Calibration can start before the bias has settled: released at 90 % of VDDA, the first
        decisions see tails still off and store wrong codes.
      - high
-     - The controller waits 40 clock cycles (10 us) after reset before its first trim, outside
+     - The controller waits 48 clock cycles (12 us) after reset before its first trim, outside
        the 160-cycle count. The calibrate and receive benches release RST_N at 90 % of VDDA.
      - The controller's testbench checks the wait; row ``bias_startup`` bounds the settling at
-       20 us. Fixed. Start-up settles in 7.2 to 7.5 us against the 10 us wait.
+       20 us. Fixed. Start-up settles within 8.2 us at the locked corners and 9.2 us at the
+       crossed ones, against the 12 us wait.
    * - 2
      - Pooling all 2,400 residuals in one percentile lets over 10 % of chips fail in the 43 dB
        state while the figure passes.
@@ -154,52 +155,58 @@ Review of the first cut
        1 with XSPICE present, the controller waited 100 cycles for a bias that settled in 2.4 to
        4.8 us, and all four comparators are clocked while only the centre one is read.
      - high
-     - ``xtrtol = 7`` and Gear integration in the channel fixture, a start-up wait of 40 cycles
-       sized from the startup row, and the residual read on two 10 us ramps. The clock enable
-       came with a double-tail comparator that was not adopted, so all four StrongARMs are still
-       clocked. reltol stays at 1e-4 on every channel bench, because no bench has yet been shown
-       to give the same figures at 1e-3.
-     - The README's CPU table of this CI run. Open: the run is longer than 30 minutes.
+     - Gear integration with xtrtol 50 at reltol 1e-4 in the channel fixture (same codes, cycles
+       and residual as xtrtol 7 on both locked samples at tt), a clock enable for the centre
+       comparator from the start of the search and for the outer three after CAL_DONE, a
+       start-up wait of 48 cycles sized from the startup row, a residual ramp over +/-72.5 uV,
+       and the receive records at 1 Mbit/s. reltol 1e-3 is not used: it changed the codes.
+     - The README's CPU table of the CI run.
    * - 10
      - VB has about 230 kOhm of source impedance, and the calibrate bench's light lifts it by
        0.28 V during calibration only, which moves the LNA's offset by +9 to +70 uV, all of one
        sign.
      - high
      - A pMOS flipped voltage follower holds VB, and its nMOS shunt takes the photocurrent.
-     - Row ``vb_shift`` (bias bench, at most 10 mV, every corner, two mismatch samples): met.
-       Row ``offset_residual`` on both samples at every corner. The follower is a feedback loop
-       with no stability figure yet; listed in ``signoff/pending``.
+     - Rows ``vb_shift`` (at most 10 mV) and ``vb_ringing`` (follower bench, at most 8.7 %, the
+       decrement of a pole pair at 60 degrees of phase margin), every corner; row
+       ``offset_residual`` on both samples at every corner. Fixed.
    * - 11
      - The servo holds gm to about 5 % per sigma, so the 43 dB gain spans -4.6 to +5.3 dB over
        12 seeds and the receive on-level falls to 118 mV against the 100 mV data threshold.
      - high
      - A 31 mV step across R_ref with the reference current reused from the replica, and four
-       times the area in the replica pair, level shifters and error amplifier: 2.0 to 2.4 % per
-       sigma over 20 cells.
-     - Row ``gain_43db`` with two samples at every corner: open, one sample misses. The receive
-       row with two samples at tt is not added yet.
+       times the area in the replica pair, level shifters and error amplifier. gm now holds to
+       about 1 % over the corners, but each stage also loses its input pair's output resistance,
+       which follows the tail current, so the nominal gain moves from 44.4 dB (slow_cold) to
+       42.2 dB (fast_hot).
+     - Row ``gain_43db`` with two samples at every corner: open. Row ``receive_mismatch`` (the
+       receive row on both samples at tt).
    * - 12
      - The ambient sink spreads 5.8 nA under mismatch, 82 mV at the slicer at 43 dB.
      - high
-     - Not fixed. Series-parallel sinks cut the spread but moved the nominal current by 1 to
-       4.5 nA and were reverted.
-     - Row ``sink_error`` with two samples at every corner: open, one sample misses.
+     - The IBIAS input diode and the sink are built from the same strings of eight 4 um by 10 um
+       devices, 6400 um2 against 320 um2 of gate.
+     - Row ``sink_error`` with two samples at every corner. Fixed.
    * - 13
      - The residual read carries a sign: the search leaves the output in (-step, 0], and the
        rising ramp reads the first high decision, so up to one last-stage step and the
        comparator's memory add.
      - medium
      - The calibrate bench reads the flip on a rising and a falling ramp and reports their mean
-       as ``residual_signed_uv``, with both reads printed. The search itself is not centred.
-     - Row ``offset_residual`` on both samples at every corner, and the measurement's own tests
-       (memory of either sign cancels). Met where the runs finish.
+       as ``residual_signed_uv``, with both reads printed. The ramp's decisions fall midway
+       between multiples of 5 uV. The search itself is not centred.
+     - Row ``offset_residual`` on both samples at every corner, and the measurement's own tests.
+       Fixed.
    * - 14
      - The comparator's offset sigma is about 7 mV against 3 mV, it keeps about 1 mV of memory,
        and the chain output is kicked by 50 to 60 mV at every clock edge. At a falling edge its
        isolated gates are lifted to 2.06 V.
      - high
-     - Open. A double-tail comparator without gate resistors was built and kicked the chain
-       output by 76 to 250 mV in the channel, so it was not adopted.
-     - Threshold rows at every corner and the slicer bench's overdrive test: open. The rows with
-       two samples and a kick figure wait for the next comparator.
-
+     - The gate resistors are cut from 40 kOhm to 2 kOhm, which ended the solver stops but moved
+       the outer thresholds up by about a quarter and gave them about 18 mV of hysteresis at tt.
+       Three replacements were built and failed in the channel or in the solver: a double-tail
+       comparator, and a preamplified StrongARM with its tails on the servo's gate and then on
+       local mirrors.
+     - Rows ``slicer_kick`` (at most 100 uV left before the next edge) and ``slicer_hold``.
+       Threshold rows with two samples at every corner and the slicer bench's overdrive run:
+       open.

@@ -245,3 +245,18 @@ Figures come from schematic simulations at the typical corner unless the entry s
        1e12 did not help: a receive run still stopped at 39.6 us. The gate resistors were cut to
        2 kOhm, and the same calibrate and receive decks ran through on the nominal devices and
        both samples.
+   * - The noisy receive record stopped in the solver at 250 ns ("trouble with node vssa#branch")
+       once its noise steps were moved onto multiples of 125 ns.
+     - Each step then fell on a corner of the clock source, and ngspice met two breakpoints a
+       rounding error apart.
+     - The steps start 1 ns into each clock edge instead.
+   * - With the 2 kOhm gate resistors, calibrate runs still stopped in the solver at three
+       crossed corners (fast_hot_low at 33.1 us, slow_passives_fast at 18.1 us, logic_low at
+       41.4 us on node ``ibias``), each 1 to 4 ns after a rising clock edge. itl4 = 50 stopped at
+       the same point.
+     - Not traced. The stops fell at the times of the controller's input events (the clock's
+       crossing and the centre comparator's decision), and the bridge into the controller had a
+       single threshold at VDDD/2 with no hysteresis.
+     - The bridge reports an unknown level between 30 and 70 % of VDDD, which the controller
+       ignores. The fast_hot_low and slow_passives_fast decks then ran through (residual 1.8 and
+       5.0 uV).
