@@ -260,3 +260,10 @@ Figures come from schematic simulations at the typical corner unless the entry s
      - The bridge reports an unknown level between 30 and 70 % of VDDD, which the controller
        ignores. The fast_hot_low and slow_passives_fast decks then ran through (residual 1.8 and
        5.0 uV).
+   * - With the bridge's hysteresis, two calibrate runs of a CI run at xtrtol 50 still stopped in
+       the solver: fast_hot sample 2 at 38.9 us and slow_cold sample 1 at 42.6 us. The second log
+       also shows the co-simulated controller ahead of the analog time ("XSPICE time is behind
+       vtime") at 21.6 us.
+     - Not traced. Both stops fell within 0.5 ns of a rising clock edge.
+     - xtrtol 20 in the channel fixture. The same four decks (both samples at slow_cold and
+       fast_hot) then ran through; that CI run was stopped and not counted.
