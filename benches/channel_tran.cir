@@ -2,12 +2,11 @@
 
 * solver tolerances
 * The controller's XSPICE devices make ngspice drop trtol from 7 to 1, and xtrtol sets it back.
-* At 50 the calibrate bench read the same codes, cycles and residual as at 7 on both locked
-* samples at tt in two thirds of the time, but two calibrate runs at slow_cold and fast_hot
-* stopped in the solver; at 20 those decks ran through. reltol stays at 1e-4 because that bench
-* reads microvolts; at 1e-3 the search chose other codes and one run stopped. Gear integration,
-* because the trapezoidal rule stopped with "timestep too small" at rising clock edges where
-* Gear runs through.
+* At 20 the calibrate bench read the same codes, cycles and residual (within 0.001 uV) as at 7 on
+* both locked samples at slow_cold and fast_hot. At 50 it was faster still, but two calibrate runs
+* stopped in the solver. reltol stays at 1e-4 because that bench reads microvolts; at 1e-3 the
+* search chose other codes and one run stopped. Gear integration, because the trapezoidal rule
+* stopped with "timestep too small" at rising clock edges where Gear runs through.
 .options reltol=1e-4 xtrtol=20 method=gear
 
 * supplies, ramped over 5 us

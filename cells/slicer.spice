@@ -29,6 +29,12 @@ xcmp1 outp outn mid mid clk_centre d1 vdda vssa comparator
 xcmp2 outp outn hi2 lo2 clk_outer d2 vdda vssa comparator
 xcmp3 outp outn hi4 lo4 clk_outer d3 vdda vssa comparator
 
+* pga3 pole capacitance
+* The 40 kOhm gate resistors loaded the chain outputs with their substrate capacitance. With
+* 2 kOhm ones the last pole rose to 13.6 MHz at tt, so this MIM takes their place.
+xpole_p outp vssa cap_cmim w=3.3u l=3.3u
+xpole_n outn vssa cap_cmim w=3.3u l=3.3u
+
 * tap decoupling
 * Each tap carries about as much capacitance per gate as the chain outputs do, so the clock
 * edge kicks the reference and signal pairs alike and their gm stay equal at the decision.

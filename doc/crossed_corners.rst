@@ -149,8 +149,8 @@ What failed
 
 - The calibrate bench stopped in the solver at three crossings (fast_hot_low at 33.1 us,
   slow_passives_fast at 18.1 us and logic_low at 41.4 us), each a few nanoseconds after a rising
-  clock edge. The bridge into the controller now has hysteresis, and the calibrate runs below
-  were made with it. The failure and its fix are in the design failures.
+  clock edge. The bridge into the controller then got hysteresis, and the first two decks ran
+  through. logic_low was not run again. The failure and its fix are in the design failures.
 - The servo's start-up took 9.23 us at slow_cold_high, within 0.8 us of the controller's wait of
   40 cycles. The wait is now 48 cycles (12 us).
 - The chain gain reads 44.04 dB at slow_passives_fast, above the 42 to 44 dB of ``gain_43db``.
@@ -164,4 +164,56 @@ What failed
 Calibrate at the crossings
 --------------------------
 
-CALIBRATE_RESULTS
+The calibrate bench ran at xtrtol 50 on the nominal devices. Six crossings come from the run
+without the bridge's hysteresis, and fast_hot_low and slow_passives_fast from the run with it.
+The channel now integrates at xtrtol 20, and these decks were not run again at that setting.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 18 18 22
+
+   * - Corner
+     - Cycles
+     - Rising read (uV)
+     - Falling read (uV)
+     - Residual (uV, limit 60)
+   * - slow_cold_high
+     - 93
+     - 3.44
+     - -8.40
+     - 2.48
+   * - slow_hot_low
+     - 87
+     - -2.51
+     - -14.14
+     - 8.32
+   * - fast_hot_low
+     - 87
+     - 3.05
+     - -6.63
+     - 1.79
+   * - fast_cold_high
+     - 87
+     - -1.93
+     - -11.91
+     - 6.92
+   * - slow_passives_fast
+     - 87
+     - -2.32
+     - -7.75
+     - 5.04
+   * - fast_passives_slow
+     - 91
+     - -7.44
+     - -12.85
+     - 10.15
+   * - logic_low
+     - stopped at 41.4 us
+     -
+     -
+     -
+   * - logic_high
+     - 87
+     - -2.24
+     - -7.59
+     - 4.92

@@ -155,8 +155,9 @@ Review of the first cut
        1 with XSPICE present, the controller waited 100 cycles for a bias that settled in 2.4 to
        4.8 us, and all four comparators are clocked while only the centre one is read.
      - high
-     - Gear integration with xtrtol 50 at reltol 1e-4 in the channel fixture (same codes, cycles
-       and residual as xtrtol 7 on both locked samples at tt), a clock enable for the centre
+     - Gear integration with xtrtol 20 at reltol 1e-4 in the channel fixture (same codes, cycles
+       and residual as xtrtol 7 on both locked samples at slow_cold and fast_hot; at 50 two runs
+       stopped in the solver), a clock enable for the centre
        comparator from the start of the search and for the outer three after CAL_DONE, a
        start-up wait of 48 cycles sized from the startup row, a residual ramp over +/-72.5 uV,
        and the receive records at 1 Mbit/s. reltol 1e-3 is not used: it changed the codes.
@@ -202,8 +203,9 @@ Review of the first cut
        and the chain output is kicked by 50 to 60 mV at every clock edge. At a falling edge its
        isolated gates are lifted to 2.06 V.
      - high
-     - The gate resistors are cut from 40 kOhm to 2 kOhm, which ended the solver stops but moved
-       the outer thresholds up by about a quarter and gave them about 18 mV of hysteresis at tt.
+     - The gate resistors are cut from 40 kOhm to 2 kOhm, with a MIM on each slicer input for the
+       capacitance they carried. This ended the channel's solver stops but moved the outer
+       thresholds out by about a quarter and gave them about 20 mV of hysteresis at tt.
        Three replacements were built and failed in the channel or in the solver: a double-tail
        comparator, and a preamplified StrongARM with its tails on the servo's gate and then on
        local mirrors.

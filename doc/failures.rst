@@ -226,7 +226,7 @@ Figures come from schematic simulations at the typical corner unless the entry s
      - Newton stops within about 1 mV at a 1 V node at reltol 1e-3, which is the size of the
        last stages' trim steps at the chain output; a loose truncation tolerance on top lets the
        latch's decisions drift.
-     - reltol stays at 1e-4 on every channel bench, with xtrtol 50.
+     - reltol stays at 1e-4 on every channel bench.
    * - A bench clock without breakpoints (a tanh of a sine, 2 ns edges) cut the timepoints of the
        channel's first 16 us by a third and then stopped the calibrate run in the solver at
        16.0 us, in the search.
@@ -267,3 +267,18 @@ Figures come from schematic simulations at the typical corner unless the entry s
      - Not traced. Both stops fell within 0.5 ns of a rising clock edge.
      - xtrtol 20 in the channel fixture. The same four decks (both samples at slow_cold and
        fast_hot) then ran through; that CI run was stopped and not counted.
+   * - With the 2 kOhm gate resistors, two of the slicer bench's mismatch runs in the CI run
+       stopped in the solver with "trouble with node vtail" (slow_cold sample 1 at 20.8 us, tt
+       sample 2 at 47.8 us). The nominal runs at every corner finished.
+     - Not traced. The bench's ``vtail`` is a diode fed by 3.5 uA that only the ladder's
+       replica loads; the preamplified comparator with local tail mirrors stopped on the same
+       node.
+     - Open. Those runs serve only the threshold rows, which are open for the comparator's
+       thresholds and hysteresis.
+   * - stage_pole_typical missed in the CI run: the 3 dB stage's pole rose to 13.58 MHz at tt,
+       above 13 MHz.
+     - Cutting the comparators' gate resistors from 40 to 2 kOhm also removed their substrate
+       capacitance from the chain outputs.
+     - A 3.3 um by 3.3 um MIM on each slicer input. The steps bench then gave 12.55 MHz at tt,
+       11.30 MHz at slow_cold and 13.98 MHz at fast_hot on the nominal devices. CI has not run
+       it yet.

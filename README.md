@@ -37,39 +37,53 @@ mismatch samples too.
 
 | row | limit | figure | state |
 |---|---|---|---|
-| offset_residual | at most 60 uV | 0.01 to 5.99 uV (two samples at each of three corners) | met |
-| offset_residual_stretch | at most 30 uV | 0.01 to 5.99 uV | stretch, met |
+| offset_residual | at most 60 uV | 1.87 to 6.99 uV (two samples at each of three corners) | met |
+| offset_residual_stretch | at most 30 uV | 1.87 to 6.99 uV | stretch, met |
 | calibration_cycles | at most 160 | 87 in all six runs | met |
 | model_agreement | at most 40 uV | no model yet | open |
 | offset_at_comparator | at most 5 mV | no model yet | open |
-| noise | at most 1.8 nA rms | 0.76 to 1.10 nA rms | met |
-| noise_stretch | at most 1.4 nA rms | 0.76 to 1.10 nA rms | stretch, met |
-| bandwidth | at least 2.5 MHz | 3.26 to 4.05 MHz | met |
-| pga_step_6db | 5.4 to 6.6 dB | 6.04 to 6.29 dB | met |
+| noise | at most 1.8 nA rms | 0.77 to 1.11 nA rms | met |
+| noise_stretch | at most 1.4 nA rms | 0.77 to 1.11 nA rms | stretch, met |
+| bandwidth | at least 2.5 MHz | 3.31 to 4.13 MHz | met |
+| pga_step_6db | 5.4 to 6.6 dB | 6.04 to 6.28 dB | met |
 | pga_step_3db | 2.6 to 3.4 dB | 2.86 to 2.89 dB | met |
-| supply_current | at most 100 uA (tt) | 88.9 uA | met |
+| supply_current | at most 100 uA (tt) | 88.6 uA | met |
 | servo_stability | at least 60 degrees | 84.4 to 91.3 degrees | met |
-| bias_startup | at most 20 us | 7.2 to 7.5 us | met |
-| receive | 0 bit errors | 0 of 32 bits at each corner | met |
-| receive_noisy | 0 bit errors (tt) | 0 of 64 bits | met |
+| bias_startup | at most 20 us | 7.53 to 8.15 us | met |
+| receive | 0 bit errors | 0 of 32 bits at each corner; eye 151 to 196 mV | met |
+| receive_noisy | 0 bit errors (tt) | 0 of 64 bits; eye 115 mV | met |
 | logic_bench, logic_reset, logic_routing, logic_setup_slack, logic_hold_slack | | not built yet | open |
 | core_step_6db (core, extracted) | 5.4 to 6.6 dB | 5.99 to 6.10 dB | met |
-| core DRC, LVS, extraction | clean, matched | 0 errors, matched, 1,027 fF of wiring; area 15,445 um2 | met |
-| sink_error (project) | at most 1 nA | 0.18 to 0.39 nA nominal; 0.02 and 6.96 nA on the two tt samples | open |
-| vb_shift (project) | at most 10 mV | 3.2 to 5.7 mV | met |
-| gain_43db (project) | 42 to 44 dB | 41.81 and 43.24 dB on the two tt samples; 42.20 to 44.25 dB nominal | open |
-| stage_pole_typical (project) | 10.5 to 13 MHz (tt) | 11.71 to 12.23 MHz | met |
-| stage_pole (project) | at least 9.5 MHz | 9.82 MHz lowest (slow_cold) | met |
-| threshold_low, _centre, _data, _high (project) | -50, 0, +100, +200 mV nominal | fast_hot: -46.0, -0.1, 91.8, 185.6 mV; tt and slow_cold refused by the bench's overdrive test | open |
+| core DRC, LVS, extraction | clean, matched | 0 errors, matched; area 15,445 um2 | met |
+| receive_mismatch (project) | 0 bit errors | 0 of 32 bits on both tt samples; eye 175 and 198 mV | met |
+| sink_error (project) | at most 1 nA | 0.04 to 0.65 nA (nominal and both samples, every corner) | met |
+| vb_shift (project) | at most 10 mV | 3.11 to 5.74 mV | met |
+| vb_ringing (project) | at most 8.7 % | 0.09 to 0.68 % | met |
+| gain_43db (project) | 42 to 44 dB | 42.21 to 44.42 dB nominal; 41.76 to 45.62 dB on the samples | open |
+| stage_pole_typical (project) | 10.5 to 13 MHz (tt) | 11.79 to 13.58 MHz: pga3's pole missed, see below | missed |
+| stage_pole (project) | at least 9.5 MHz | 9.80 MHz lowest (slow_cold) | met |
+| threshold_low, _centre, _data, _high (project) | -50, 0, +100, +200 mV nominal | withheld by the bench; its log reads -57.6, 0.0, 130.4, 256.3 mV rising at tt | open |
+| slicer_kick (project) | at most 100 uV | 0.002 to 0.010 uV | met |
+| slicer_hold (project) | 0 decisions | 0 at every corner | met |
 
-The calibrate bench reads the residual on a rising and a falling ramp and reports their mean. The
-two reads lie 5 to 12 uV apart, about what the comparator's 1 mV of memory (7 uV at the input) and
-the ramp's 5 uV steps allow. The residual is noise-free, because ngspice's devices are silent in a
-transient. The gain_43db and sink_error rows draw their two mismatch samples at tt only.
+The calibrate bench reads the residual on a rising and a falling ramp of 5 uV a clock cycle and
+reports their mean. The ramp's decisions fall midway between multiples of 5 uV, so a residual
+near zero does not sit on a read. The residual is noise-free, because ngspice's devices are silent
+in a transient. The receive benches send Manchester bits at 1 Mbit/s and read each chip from the
+data comparator's decision at its last clock edge; they also print the chain output's eye at
+those decisions (`eye_mv`). The slicer bench withholds its thresholds when a comparator fails its
+1 mV overdrive run, so the threshold rows show no figure; the thresholds in the table come from
+the bench's log.
 
-Both configurations ended as the table says: `majnull_core` SIGNOFF PASS and `majnull` SIGNOFF OPEN,
-with every failing item of the run on `signoff/pending`. The planted pga6 shunt fault was caught by
-pga_step_6db (9.55 dB) and the short trim resistor by the core's LVS.
+The CI run of commit 311b425 ended with `majnull_core` SIGNOFF PASS and `majnull` SIGNOFF FAIL,
+so CI did not pass. The one failure outside `signoff/pending` was stage_pole_typical: cutting the
+comparators' gate resistors from 40 to 2 kOhm also removed their substrate capacitance from the
+chain outputs, and the 3 dB stage's pole rose to 13.58 MHz at tt. The next commit adds a 3.3 um
+by 3.3 um MIM on each slicer input. The steps bench on the nominal devices then gave the last pole
+at 12.55 MHz (tt), 11.30 MHz (slow_cold) and 13.98 MHz (fast_hot), and every other figure of that
+bench unchanged; CI has not run that commit. The planted pga6 shunt fault was caught by
+pga_step_6db, and the short trim resistor by the core's LVS. Two of the slicer bench's nine runs
+(slow_cold sample 1, tt sample 2) stopped in the solver; they serve only the open threshold rows.
 
 ## Using it
 
@@ -79,7 +93,7 @@ cocotb and numpy. `.ci/run` installs the packages and runs the tests.
 
 | command | what it does |
 |---|---|
-| `make run` | builds the co-simulated controller and the core's layout, calibrates the channel at the typical corner on both mismatch samples and receives 32 bits; prints the residual offset, the calibration cycles and the bit errors, and writes `build/calibration.png` |
+| `make run` | builds the co-simulated controller and the core's layout, calibrates the channel at the typical corner on both mismatch samples and receives 32 bits on the nominal devices and both samples; prints the residual offset, the calibration cycles, the bit errors and the eye, and writes `build/calibration.png` |
 | `make test` | runs pytest, then `signoff run` on `signoff/majnull_core.toml` and `signoff/majnull.toml`, prints `signoff/pending`, and fails unless both verdicts are SIGNOFF PASS or SIGNOFF OPEN |
 | `make crossed` | runs each block's shortest bench at the crossed corners of `benches/crossed.toml` (outside CI); the results are kept in `doc/crossed_corners.rst` |
 
@@ -105,20 +119,25 @@ While you design, `signoff sim signoff/majnull.toml BENCH --corner tt` runs one 
 
 ## CPU time
 
-Measured in the CI run above, with up to eight benches side by side on eight cores, the channel
-benches at reltol = 1e-4 with xtrtol = 7 and Gear integration. With eight runs side by side, one
-channel run costs about 5 s of wall time per 4 MHz clock cycle.
+Measured in the CI run above, with up to eight runs side by side on eight cores, the channel
+benches at reltol 1e-4 with xtrtol 20 and Gear integration. With eight runs side by side, one
+channel run costs about 6 s of wall time for each clock cycle in which a comparator is clocked.
 
-| bench | simulated time | clock cycles | wall time of one run |
+| bench | simulated time | runs | wall time of one run |
 |---|---|---|---|
-| calibrate (per corner and sample) | 58.6 us | 234 | 21 to 22 min |
-| receive (per corner) | 102.6 us | 410 | 32 to 33 min |
-| receive_noisy (tt) | 166.6 us | 666 | 56 min |
-| current (tt) | 20 us | 80 | 7.2 min |
-| steps, noise, bandwidth (per corner or sample) | small signal | | 1.3 to 2.4 min |
-| slicer (per corner) | a slow ramp, then an overdrive run | | 3.3 to 3.4 min |
-| bias, stability, startup (per corner) | | | under 0.5 min |
+| calibrate | about 56 us, 87 search cycles and a 15 us read | 6 | 15.2 to 17.2 min |
+| receive (3 corners, 2 samples at tt) | about 73 us, 32 bits at 1 Mbit/s | 5 | 20.0 to 22.3 min |
+| receive_noisy (tt) | about 105 us, 64 bits at 1 Mbit/s | 1 | 31.7 min |
+| current (tt) | about 42 us, to 4 us after CAL_DONE | 1 | 10.2 min |
+| slicer (nominal and two samples at each corner) | a slow ramp, an overdrive run and a hold run | 9 | 2.5 to 5.9 min |
+| steps (nominal and two samples at each corner) | small signal | 9 | 1.8 to 2.9 min |
+| noise, bandwidth | small signal | 6 | 1.5 to 2.7 min |
+| bias, stability, startup, follower | | 18 | under 0.5 min |
 
-The whole CI run took 81 minutes (4,842 s, with about 330 core-minutes of simulation), inside the
-120 minutes that CI allows but well above the 30 minutes that it aims at. signoff starts the six
-calibrate runs first and receive_noisy only after about 20 minutes, so receive_noisy sets the end.
+The whole CI run took 52 minutes (3,124 s) with about 330 core-minutes of simulation. That is
+inside the 120 minutes that CI allows but above its 30-minute aim and the 200 core-minutes that a
+2-core machine would need to finish in time. signoff starts the six calibrate runs first and
+receive_noisy only 18 minutes in, so receive_noisy sets the end. On the calibrate bench at tt,
+before the gate resistors were cut, xtrtol 50 took 829 s against 1,272 s at xtrtol 7 under the
+same load; at 50 two calibrate runs of an earlier CI run stopped in the solver, so the fixture uses
+20, which read the same codes, cycles and residual as 7 at slow_cold and fast_hot.
