@@ -71,7 +71,8 @@ Results
 -------
 
 The bias benches (bias, stability, startup, follower) ran with the two locked mismatch samples as
-well as the nominal devices. The chain, slicer and calibrate benches ran on the nominal devices
+well as the nominal devices. The chain and slicer benches ran before the MIM on each slicer input
+was added, so their poles of the 3 dB stage are up to about 1 MHz higher than the design's now. The chain, slicer and calibrate benches ran on the nominal devices
 only, so rows with samples show no figure there and their values below come from the benches'
 logs.
 
