@@ -10,12 +10,17 @@ from meas.wrdata import MeasureError
 SAMPLE_DELAY = 1.2
 
 
+def chip_times(time, start, count, offset, bit_time):
+    """One time in each of count chips, offset chips after the chip starts, inside the record."""
+    at = start + (np.arange(count) + offset) * bit_time / 2
+    if time[0] > start or time[-1] < at[-1]:
+        raise MeasureError("the record does not cover every chip")
+    return at
+
+
 def decode(time, data, high, start, count, bit_time=stimulus.BIT_TIME):
     """Manchester bits from the data comparator: on then off is a 1, off then on a 0, else None."""
-    chip_time = bit_time / 2
-    at = start + (np.arange(2 * count) + SAMPLE_DELAY) * chip_time
-    if time[0] > start or time[-1] < at[-1]:
-        raise MeasureError("the record does not cover every bit")
+    at = chip_times(time, start, 2 * count, SAMPLE_DELAY, bit_time)
     chips = signals.sample(time, data, at) > high / 2
     bits = []
     for first, second in zip(chips[0::2], chips[1::2]):
@@ -28,10 +33,7 @@ def eye_opening(time, output, start, bits, bit_time=stimulus.BIT_TIME, before=2e
     chips = np.asarray(stimulus.manchester(bits))
     if chips.min() == chips.max():
         raise MeasureError("the pattern needs on and off chips")
-    chip_time = bit_time / 2
-    at = start + (np.arange(chips.size) + 1) * chip_time - before
-    if time[0] > start or time[-1] < at[-1]:
-        raise MeasureError("the record does not cover every chip")
+    at = chip_times(time, start, chips.size, 1 - 2 * before / bit_time, bit_time)
     levels = signals.sample(time, output, at)
     return float(levels[chips == 1].min() - levels[chips == 0].max())
 
