@@ -28,7 +28,7 @@ II-D, moved from 2.5 V to 1.08 to 1.32 V.
 
 ## Results
 
-Every figure below comes from the CI run of this version: `signoff run signoff/majnull.toml` and
+Every figure below comes from the CI run of commit 311b425: `signoff run signoff/majnull.toml` and
 `signoff run signoff/majnull_core.toml` in a fresh clone. The channel is simulated with every block
 as schematic transistors except the core (LNA and first 6 dB stage with their trims), which is the
 extracted layout (capacitance only). No error model exists yet, so no figure comes from a model. A
