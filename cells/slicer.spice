@@ -24,20 +24,20 @@ xbuf_outer_p clk_outer clk_b_outer vdda vdda sg13_lv_pmos w=3u l=0.13u
 xbuf_outer_n clk_outer clk_b_outer vssa vssa sg13_lv_nmos w=1.5u l=0.13u
 
 * comparators at -VT/2, 0, +VT and +2VT
-xcmp0 outp outn lo1 hi1 clk_outer d0 vdda vssa comparator
-xcmp1 outp outn mid mid clk_centre d1 vdda vssa comparator
-xcmp2 outp outn hi2 lo2 clk_outer d2 vdda vssa comparator
-xcmp3 outp outn hi4 lo4 clk_outer d3 vdda vssa comparator
+* Each preamplifier is degenerated just enough to stay linear out to its own reference, which
+* keeps its gain at threshold as high as its tail current allows.
+xcmp0 outp outn lo1 hi1 clk_outer d0 vtail vdda vssa comparator ldegen=60u
+xcmp1 outp outn mid mid clk_centre d1 vtail vdda vssa comparator ldegen=0.5u
+xcmp2 outp outn hi2 lo2 clk_outer d2 vtail vdda vssa comparator ldegen=240u
+xcmp3 outp outn hi4 lo4 clk_outer d3 vtail vdda vssa comparator ldegen=480u
 
 * pga3 pole capacitance
-* The 40 kOhm gate resistors loaded the chain outputs with their substrate capacitance. With
-* 2 kOhm ones the last pole rose to 13.6 MHz at tt, so this MIM takes their place.
+* The comparators' gates alone leave the last stage's pole too high, so this MIM brings it back
+* near 12 MHz at tt.
 xpole_p outp vssa cap_cmim w=3.3u l=3.3u
 xpole_n outn vssa cap_cmim w=3.3u l=3.3u
 
 * tap decoupling
-* Each tap carries about as much capacitance per gate as the chain outputs do, so the clock
-* edge kicks the reference and signal pairs alike and their gm stay equal at the decision.
 xdecouple_hi4 hi4 vssa cap_cmim w=5.2u l=5.2u
 xdecouple_hi2 hi2 vssa cap_cmim w=5.2u l=5.2u
 xdecouple_hi1 hi1 vssa cap_cmim w=5.2u l=5.2u
