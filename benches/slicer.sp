@@ -4,7 +4,7 @@ slicer threshold testbench
 * stimulus switches and the window centres that the control block fills in
 .param ramp_on=0 decide_on=0 hold_on=0
 .param centre0=-0.05 centre1=0 centre2=0.1 centre3=0.2
-.param window0=7.5m window1=5m window2=10m window3=15m
+.param window0=12.5m window1=8m window2=15m window3=20m
 .param thr0=-0.05 thr1=0 thr2=0.1 thr3=0.2
 .param period=250n ramp_start=13u hold_start=14.15u
 
@@ -120,11 +120,14 @@ meas tran tap0_v find tap0 at=11u
 meas tran tap2_v find tap2 at=11u
 meas tran tap3_v find tap3 at=11u
 
-* ramp up through windows centred on the taps, 5 mV plus 5% wide each side, and back down
-let width0 = 5m + 0.05 * abs(tap0_v)
-let width2 = 5m + 0.05 * abs(tap2_v)
-let width3 = 5m + 0.05 * abs(tap3_v)
-let widths = width0 + 5m + width2 + width3
+* ramp up through windows centred on the taps, 10 mV plus 5% wide each side, and back down
+* They must hold each comparator's offset (12 mV on the data comparator of one locked sample at
+* tt), because a threshold outside its window is found only to the step between windows, and
+* the overdrive run then refuses it.
+let width0 = 10m + 0.05 * abs(tap0_v)
+let width2 = 10m + 0.05 * abs(tap2_v)
+let width3 = 10m + 0.05 * abs(tap3_v)
+let widths = width0 + 8m + width2 + width3
 let ramp_peak = 13u + (29 + 2000 * widths) * 250n
 let ramp_end = 13u + (57 + 3000 * widths) * 250n
 set peak_time = $&ramp_peak
