@@ -26,7 +26,6 @@ ciref iref 0 1p
 * 4 MHz clock from 50 Ohm with 2 ns edges
 vclock clock 0 pulse(0 {vddd} 125n 2n 2n 123n 250n)
 rclock clock clk 50
-cclk clk 0 1p
 
 * reset released at 90 % of VDDA
 vreset reset 0 pwl(0 0 4.5u 0 4.502u {vddd})

@@ -64,8 +64,6 @@ xnor_qb_n1 q_bar q vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 xnor_qb_n2 q_bar set vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 
 * estimated wire loads
-* Every internal node carries one. Without them the slicer bench stopped in the solver 0.6 ns
-* into a rising clock edge, with the timestep cut to 6e-21 s.
 cwire_tail_s tail_s vssa 1f
 cwire_tail_r tail_r vssa 1f
 cwire_source_sp source_sp vssa 1f

@@ -273,8 +273,8 @@ Figures come from schematic simulations at the typical corner unless the entry s
      - Not traced. The bench's ``vtail`` is a diode fed by 3.5 uA that only the ladder's
        replica loads; the preamplified comparator with local tail mirrors stopped on the same
        node.
-     - Open. Those runs serve only the threshold rows, which are open for the comparator's
-       thresholds and hysteresis.
+     - The same stops as those at the clock's rising edge below, which the 0.3 um enable gates
+       ended on the decks that had stopped.
    * - stage_pole_typical missed in the CI run: the 3 dB stage's pole rose to 13.58 MHz at tt,
        above 13 MHz.
      - Cutting the comparators' gate resistors from 40 to 2 kOhm also removed their substrate
@@ -282,3 +282,54 @@ Figures come from schematic simulations at the typical corner unless the entry s
      - A 3.3 um by 3.3 um MIM on each slicer input. The steps bench then gave 12.55 MHz at tt,
        11.30 MHz at slow_cold and 13.98 MHz at fast_hot on the nominal devices. CI has not run
        it yet.
+   * - The CI run with the input MIM (commit 6b9b9ba) lost five runs to solver stops: calibrate at
+       tt sample 1 (40.88 us), receive at slow_cold (53.13 us) and at tt sample 2 (62.88 us), and
+       the slicer bench at tt (18.0 and 13.0 us) and at slow_cold on the nominal devices and both
+       samples. ngspice cut the step to 2.5e-20 s from an accepted point at which nothing but the
+       clock and the first gates of the slicer's clock path were moving.
+     - Every stop fell 0.4 to 0.9 ns into a rising clock edge, with the clock between about 0.36
+       and 0.5 V, where the first gates of the clock path turn on. Not traced to a device. The
+       five slicer decks that stopped were run again with one change each: the enable gates
+       replaced by plain inverters (three still stopped, all at slow_cold), 2 fF on the gates'
+       inner nodes (three), the gates' stacks swapped (two), transmission-gate enables (one),
+       5 ns clock edges (two) and 0.5 ns edges (none, but with them two fast_hot samples and one
+       tt sample of the new comparator's slicer bench stopped 0.1 ns into an edge). A 10 aF
+       shunt on every node (ngspice's cshunt) left four of six stopping. A calibrate deck at tt
+       without the clock pin's 1 pF stopped the same way at 44.88 us.
+     - The enable gates on the clock pin are drawn 0.3 um long instead of 0.13 um (and twice as
+       wide). All eight slicer decks that had stopped, with 2 ns and with 0.5 ns edges, then ran
+       through.
+   * - A preamplifier with one shared tail for its signal and reference pairs put the outer
+       thresholds at about -30, 78 and 174 mV at tt.
+     - The ladder's middle tap sits 24 mV below the chain output's common mode, which steers
+       the shared tail's current between the pairs.
+     - One tail for each pair, each 0.5 um by 4 um on the servo's gate.
+   * - A reference pair drawn 8u/4u against a 4u/2u signal pair put the static zeros at 217, 125
+       and -75 mV for taps of 200, 100 and -50 mV.
+     - The threshold voltage differs with length, and the pairs' weakly inverted tails split
+       their current exponentially with it.
+     - Both pairs drawn 4u/2u.
+   * - The preamplifier's input pairs kept only 0.02 to 0.07 V across them with 650 kOhm loads.
+     - The loads dropped nearly all the headroom at 1.2 uA a comparator.
+     - 450 kOhm loads and 4u/2u pairs, about 1.1 uA a comparator.
+   * - On one locked sample at tt the slicer bench withheld every threshold.
+     - The data comparator's offset put its threshold 12 mV from its tap, outside the ramp's
+       window, so it was found only to the step between windows and the overdrive run refused it.
+     - Windows of 10 mV plus 5 % of each tap on either side (8 mV for the centre comparator).
+   * - gain_43db, third attempt: a pMOS like the trim switches in series with R_ref and a 1.5 %
+       longer second replica load cut the nominal spread over the corners from 2.21 to 0.63 dB
+       (42.81, 43.44 and 42.83 dB at tt, slow_cold and fast_hot) and held locked sample 1 inside
+       42 to 44 dB, but sample 2 read 45.96 to 46.42 dB, and a calibrate run at tt stopped in the
+       solver. Not adopted.
+     - The corner spread splits into the switch resistance in the trim legs, the gm of the 1 um
+       stage device against the 16 um replica, and the input pair's output resistance. Under
+       mismatch the servo moves every stage together by 0.16 to 0.185 dB a sigma, about 1.1 dB
+       on the chain, most of it from the replica's 2 um by 2 um tail (0.111 dB), the error
+       amplifier (0.078) and the level shifters (0.074), against 0.091 dB from each stage's own
+       devices (40 bias cells in one deck, schematic). The extra device also redrew every later
+       mismatch value, which put sample 2 about 2.5 to 3 sigma high.
+     - Open. Holding a 3-sigma draw within 1 dB needs about 0.05 dB a stage from the servo: a
+       replica tail of many fingers of the stage tail's own geometry (about 3.4 uA a finger) or
+       a servo that does not rest on one small tail. Replica loads of 1.5 to 3 R_ref let the
+       servo settle in a collapsed state at fast_hot, and a series-stacked replica tail carried
+       less current than one finger and worsened fast_hot.
