@@ -23,8 +23,10 @@ iref 0 iref dc {iref}
 riref 0 iref 100meg
 ciref iref 0 1p
 
-* 4 MHz clock from 50 Ohm with 2 ns edges
-vclock clock 0 pulse(0 {vddd} 125n 2n 2n 123n 250n)
+* 4 MHz clock from 50 Ohm with 0.5 ns edges
+* With 2 ns edges, runs stopped in the solver in the middle of clock edges, where the first gates
+* of the slicer's clock path switch. The faster edge crosses that range in a few steps.
+vclock clock 0 pulse(0 {vddd} 125n 0.5n 0.5n 124.5n 250n)
 rclock clock clk 50
 
 * reset released at 90 % of VDDA

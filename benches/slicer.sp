@@ -24,7 +24,8 @@ rref vdda iref 100meg
 cref vdda iref 1p
 
 * 4 MHz clock at VDDD level, starting after the supply ramp
-vclk clk_source 0 pulse(0 {vddd} 12u 2n 2n 123n {period})
+* Its edges are 0.5 ns, as in the channel, for the same solver stops.
+vclk clk_source 0 pulse(0 {vddd} 12u 0.5n 0.5n 124.5n {period})
 rclk clk_source clk 50
 
 * enables at VDDD level, the outer one dropped for part of the hold run

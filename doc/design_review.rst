@@ -180,8 +180,9 @@ Review of the first cut
        about 1 % over the corners, but each stage also loses its input pair's output resistance,
        which follows the tail current, so the nominal gain moves from 44.4 dB (slow_cold) to
        42.2 dB (fast_hot).
-     - Row ``gain_43db`` with two samples at every corner: open. Row ``receive_mismatch`` (the
-       receive row on both samples at tt).
+     - Row ``gain_43db`` with two samples at every corner: open after three attempts; the
+       third (a series pMOS in R_ref) held the nominal corners within 1 dB but not the samples
+       and was not adopted. Row ``receive_mismatch`` (the receive row on both samples at tt).
    * - 12
      - The ambient sink spreads 5.8 nA under mismatch, 82 mV at the slicer at 43 dB.
      - high
@@ -203,12 +204,15 @@ Review of the first cut
        and the chain output is kicked by 50 to 60 mV at every clock edge. At a falling edge its
        isolated gates are lifted to 2.06 V.
      - high
-     - The gate resistors are cut from 40 kOhm to 2 kOhm, with a MIM on each slicer input for the
-       capacitance they carried. This ended the channel's solver stops but moved the outer
-       thresholds out by about a quarter and gave them about 20 mV of hysteresis at tt.
-       Three replacements were built and failed in the channel or in the solver: a double-tail
-       comparator, and a preamplified StrongARM with its tails on the servo's gate and then on
-       local mirrors.
+     - Each comparator is a continuous preamplifier (a degenerated differential-difference pair
+       with one small tail a pair on the servo's gate and 450 kOhm loads) in front of a small
+       StrongARM. The pairs no longer see the clock edge, so the threshold follows the taps.
+       The enable gates on the clock pin are 0.3 um long, which ended the solver stops at
+       rising clock edges (Design failures lists the runs). The StrongARM with 2 kOhm gate resistors
+       before it sat a quarter beyond its taps with about 20 mV of hysteresis; a double-tail
+       comparator and two preamplifier variants with other tail bias failed earlier.
      - Rows ``slicer_kick`` (at most 100 uV left before the next edge) and ``slicer_hold``.
        Threshold rows with two samples at every corner and the slicer bench's overdrive run:
-       open.
+       the nominal thresholds are inside their rows at every corner, one locked sample at tt is
+       open (its +2VT comparator toggled near threshold). Offset sigma from 30 instances: not
+       measured.
