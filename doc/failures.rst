@@ -298,7 +298,11 @@ Figures come from schematic simulations at the typical corner unless the entry s
        without the clock pin's 1 pF stopped the same way at 44.88 us.
      - The enable gates on the clock pin are drawn 0.3 um long instead of 0.13 um (and twice as
        wide). All eight slicer decks that had stopped, with 2 ns and with 0.5 ns edges, then ran
-       through.
+       through. A CI run with those gates, 2 ns edges and no capacitor on the clock pin still lost
+       three of six calibrate runs (tt samples 1 and 2 at 45.00 and 40.13 us, fast_hot sample 1
+       at 38.50 us, 1.1 ns into a falling edge) and was stopped. The bench clock now has 0.5 ns
+       edges as well; with them, calibrate on both tt samples and receive at slow_cold had run
+       through before the gates were lengthened.
    * - A preamplifier with one shared tail for its signal and reference pairs put the outer
        thresholds at about -30, 78 and 174 mV at tt.
      - The ladder's middle tap sits 24 mV below the chain output's common mode, which steers
