@@ -2,8 +2,8 @@
 
 majnull is one receive channel of a free-space optical link in IHP SG13G2. A photodiode's current
 develops a voltage across a selectable sense resistor (1, 10 or 100 kOhm). A 10 dB LNA and a
-six-stage PGA (0 to 33 dB in 3 dB steps) amplify it, and a flash slicer of four StrongARM
-comparators hands the result to the data path. At power-up a SystemVerilog controller shorts the
+six-stage PGA (0 to 33 dB in 3 dB steps) amplify it, and a flash slicer of four comparators, each
+a preamplifier in front of a small StrongARM latch, hands the result to the data path. At power-up a SystemVerilog controller shorts the
 LNA inputs and nulls the offset of every stage in turn, from the LNA forward, with a 3-bit
 crossbar trim in each stage's load. It reads only the sign of the centre comparator, so that
 comparator's own offset is nulled too. A replica-bias servo sets every tail so that each stage's
