@@ -302,7 +302,10 @@ Figures come from schematic simulations at the typical corner unless the entry s
        three of six calibrate runs (tt samples 1 and 2 at 45.00 and 40.13 us, fast_hot sample 1
        at 38.50 us, 1.1 ns into a falling edge) and was stopped. The bench clock now has 0.5 ns
        edges as well; with them, calibrate on both tt samples and receive at slow_cold had run
-       through before the gates were lengthened.
+       through before the gates were lengthened. The next CI run, with both changes, lost
+       calibrate at slow_cold sample 2 at 30.63 us, 1.1 ns after a rising edge in the search,
+       when the controller's outputs ramp into the switch drivers' minimum-length gates; it was
+       stopped too, and the drivers are now drawn 0.3 um long as well.
    * - A preamplifier with one shared tail for its signal and reference pairs put the outer
        thresholds at about -30, 78 and 174 mV at tt.
      - The ladder's middle tap sits 24 mV below the chain output's common mode, which steers
