@@ -340,3 +340,11 @@ Figures come from schematic simulations at the typical corner unless the entry s
        a servo that does not rest on one small tail. Replica loads of 1.5 to 3 R_ref let the
        servo settle in a collapsed state at fast_hot, and a series-stacked replica tail carried
        less current than one finger and worsened fast_hot.
+   * - The CI run of commit e75161c (clock-pin gates and switch drivers 0.3 um long, 0.5 ns clock
+       edges, no clock-pin capacitor) ran all six calibrate runs through, but receive at
+       slow_cold stopped at 44.875 us and receive on tt sample 2 at 51.625 us, both on a rising
+       clock edge after CAL_DONE, when all four comparators are clocked. The slicer bench on
+       slow_cold sample 2 stopped on a rising edge at 16.0 us.
+     - Not traced. The slicer's clock buffers and the comparators' clock switches, precharge
+       devices and latches are still 0.13 um long, and they switch at those edges.
+     - Open. The next candidate is 0.3 um for every device that the clock switches in the slicer.

@@ -3,10 +3,10 @@
 majnull is one receive channel of a free-space optical link in IHP SG13G2. A photodiode's current
 develops a voltage across a selectable sense resistor (1, 10 or 100 kOhm). A 10 dB LNA and a
 six-stage PGA (0 to 33 dB in 3 dB steps) amplify it, and a flash slicer of four comparators, each
-a preamplifier in front of a small StrongARM latch, hands the result to the data path. At power-up a SystemVerilog controller shorts the
-LNA inputs and nulls the offset of every stage in turn, from the LNA forward, with a 3-bit
-crossbar trim in each stage's load. It reads only the sign of the centre comparator, so that
-comparator's own offset is nulled too. A replica-bias servo sets every tail so that each stage's
+a preamplifier in front of a small StrongARM latch, hands the result to the data path. At
+power-up a SystemVerilog controller shorts the LNA inputs and nulls the offset of every stage in
+turn, from the LNA forward, with a 3-bit crossbar trim in each stage's load. It reads only the
+sign of the centre comparator, so that comparator's own offset is nulled too. A replica-bias servo sets every tail so that each stage's
 gain is a ratio of rppd resistors.
 
 The design follows the series-sense receiver of "A 256-Element CMOS Imaging Receiver for
@@ -28,7 +28,7 @@ II-D, moved from 2.5 V to 1.08 to 1.32 V.
 
 ## Results
 
-Every figure below comes from the CI run of commit 311b425: `signoff run signoff/majnull.toml` and
+Every figure below comes from the CI run of commit e75161c: `signoff run signoff/majnull.toml` and
 `signoff run signoff/majnull_core.toml` in a fresh clone. The channel is simulated with every block
 as schematic transistors except the core (LNA and first 6 dB stage with their trims), which is the
 extracted layout (capacitance only). No error model exists yet, so no figure comes from a model. A
@@ -37,34 +37,49 @@ mismatch samples too.
 
 | row | limit | figure | state |
 |---|---|---|---|
-| offset_residual | at most 60 uV | 1.87 to 6.99 uV (two samples at each of three corners) | met |
-| offset_residual_stretch | at most 30 uV | 1.87 to 6.99 uV | stretch, met |
+| offset_residual | at most 60 uV | 0.02 to 12.55 uV (two samples at each of three corners) | met |
+| offset_residual_stretch | at most 30 uV | 0.02 to 12.55 uV | stretch, met |
 | calibration_cycles | at most 160 | 87 in all six runs | met |
 | model_agreement | at most 40 uV | no model yet | open |
 | offset_at_comparator | at most 5 mV | no model yet | open |
-| noise | at most 1.8 nA rms | 0.77 to 1.11 nA rms | met |
-| noise_stretch | at most 1.4 nA rms | 0.77 to 1.11 nA rms | stretch, met |
-| bandwidth | at least 2.5 MHz | 3.31 to 4.13 MHz | met |
+| noise | at most 1.8 nA rms | 0.77 to 1.10 nA rms | met |
+| noise_stretch | at most 1.4 nA rms | 0.77 to 1.10 nA rms | stretch, met |
+| bandwidth | at least 2.5 MHz | 3.23 to 3.96 MHz | met |
 | pga_step_6db | 5.4 to 6.6 dB | 6.04 to 6.28 dB | met |
 | pga_step_3db | 2.6 to 3.4 dB | 2.86 to 2.89 dB | met |
-| supply_current | at most 100 uA (tt) | 88.6 uA | met |
+| supply_current | at most 100 uA (tt) | 86.4 uA | met |
 | servo_stability | at least 60 degrees | 84.4 to 91.3 degrees | met |
 | bias_startup | at most 20 us | 7.53 to 8.15 us | met |
-| receive | 0 bit errors | 0 of 32 bits at each corner; eye 151 to 196 mV | met |
-| receive_noisy | 0 bit errors (tt) | 0 of 64 bits; eye 115 mV | met |
+| receive | 0 bit errors | 0 of 32 bits at tt (eye 172 mV) and fast_hot (eye 151 mV); the slow_cold run stopped in the solver at 44.875 us | failed |
+| receive_noisy | 0 bit errors (tt) | 0 of 64 bits; eye 113 mV | met |
 | logic_bench, logic_reset, logic_routing, logic_setup_slack, logic_hold_slack | | not built yet | open |
 | core_step_6db (core, extracted) | 5.4 to 6.6 dB | 5.99 to 6.10 dB | met |
 | core DRC, LVS, extraction | clean, matched | 0 errors, matched; area 15,445 um2 | met |
-| receive_mismatch (project) | 0 bit errors | 0 of 32 bits on both tt samples; eye 175 and 198 mV | met |
-| sink_error (project) | at most 1 nA | 0.04 to 0.65 nA (nominal and both samples, every corner) | met |
-| vb_shift (project) | at most 10 mV | 3.11 to 5.74 mV | met |
+| receive_mismatch (project) | 0 bit errors | 0 of 32 bits on tt sample 1 (eye 175 mV); sample 2 stopped in the solver at 51.625 us | failed |
+| sink_error (project) | at most 1 nA | 0.04 to 0.53 nA (nominal and both samples, every corner) | met |
+| vb_shift (project) | at most 10 mV | 3.18 to 5.74 mV | met |
 | vb_ringing (project) | at most 8.7 % | 0.09 to 0.68 % | met |
 | gain_43db (project) | 42 to 44 dB | 42.21 to 44.42 dB nominal; 41.76 to 45.62 dB on the samples | open |
-| stage_pole_typical (project) | 10.5 to 13 MHz (tt) | 11.79 to 13.58 MHz: pga3's pole missed, see below | missed |
-| stage_pole (project) | at least 9.5 MHz | 9.80 MHz lowest (slow_cold) | met |
-| threshold_low, _centre, _data, _high (project) | -50, 0, +100, +200 mV nominal | withheld by the bench; its log reads -57.6, 0.0, 130.4, 256.3 mV rising at tt | open |
-| slicer_kick (project) | at most 100 uV | 0.002 to 0.010 uV | met |
+| stage_pole_typical (project) | 10.5 to 13 MHz (tt) | 11.51 to 12.23 MHz | met |
+| stage_pole (project) | at least 9.5 MHz | 9.82 MHz lowest (slow_cold) | met |
+| threshold_low, _centre, _data, _high (project) | -50, 0, +100, +200 mV nominal | see below | open |
+| slicer_kick (project) | at most 100 uV | 1.15 to 6.51 uV | met |
 | slicer_hold (project) | 0 decisions | 0 at every corner | met |
+
+The slicer's thresholds in that run, rising, in mV (rows: -65 to -35, -10 to 10, 80 to 120, 170
+to 230):
+
+| run | low | centre | data | high |
+|---|---|---|---|---|
+| tt | -49.2 | 0.5 | 97.9 | 195.3 |
+| slow_cold | -52.5 | 0.1 | 106.4 | 212.0 |
+| fast_hot | -44.9 | -0.1 | 90.6 | 179.9 |
+| tt sample 1 | withheld: the +2VT comparator toggled once near its threshold | | | |
+| tt sample 2 | -44.3 | -1.4 | 108.3 | 190.2 |
+| slow_cold sample 1 | -42.4 | -4.5 | 97.3 | 170.6 |
+| slow_cold sample 2 | stopped in the solver at 16.0 us | | | |
+| fast_hot sample 1 | -35.2 | -4.8 | 86.0 | 134.0 (missed) |
+| fast_hot sample 2 | -41.3 | -2.0 | 99.5 | 170.8 |
 
 The calibrate bench reads the residual on a rising and a falling ramp of 5 uV a clock cycle and
 reports their mean. The ramp's decisions fall midway between multiples of 5 uV, so a residual
@@ -72,18 +87,14 @@ near zero does not sit on a read. The residual is noise-free, because ngspice's 
 in a transient. The receive benches send Manchester bits at 1 Mbit/s and read each chip from the
 data comparator's decision at its last clock edge; they also print the chain output's eye at
 those decisions (`eye_mv`). The slicer bench withholds its thresholds when a comparator fails its
-1 mV overdrive run, so the threshold rows show no figure; the thresholds in the table come from
-the bench's log.
+1 mV overdrive run or toggles near its threshold.
 
-The CI run of commit 311b425 ended with `majnull_core` SIGNOFF PASS and `majnull` SIGNOFF FAIL,
-so CI did not pass. The one failure outside `signoff/pending` was stage_pole_typical: cutting the
-comparators' gate resistors from 40 to 2 kOhm also removed their substrate capacitance from the
-chain outputs, and the 3 dB stage's pole rose to 13.58 MHz at tt. The next commit adds a 3.3 um
-by 3.3 um MIM on each slicer input. The steps bench on the nominal devices then gave the last pole
-at 12.55 MHz (tt), 11.30 MHz (slow_cold) and 13.98 MHz (fast_hot), and every other figure of that
-bench unchanged; CI has not run that commit. The planted pga6 shunt fault was caught by
-pga_step_6db, and the short trim resistor by the core's LVS. Two of the slicer bench's nine runs
-(slow_cold sample 1, tt sample 2) stopped in the solver; they serve only the open threshold rows.
+The CI run of commit e75161c ended with `majnull_core` SIGNOFF PASS and `majnull` SIGNOFF FAIL,
+so CI did not pass. The failures outside `signoff/pending` are two solver stops in the whole
+channel after CAL_DONE, on rising clock edges: receive at slow_cold and receive on tt sample 2.
+The slicer bench stopped once more (slow_cold sample 2), at a rising clock edge too. The runs that
+did finish met every row except gain_43db and one threshold (both pending). The planted pga6
+shunt fault was caught by pga_step_6db, and the short trim resistor by the core's LVS.
 
 ## Using it
 
@@ -120,24 +131,30 @@ While you design, `signoff sim signoff/majnull.toml BENCH --corner tt` runs one 
 ## CPU time
 
 Measured in the CI run above, with up to eight runs side by side on eight cores, the channel
-benches at reltol 1e-4 with xtrtol 20 and Gear integration. With eight runs side by side, one
-channel run costs about 6 s of wall time for each clock cycle in which a comparator is clocked.
+benches at reltol 1e-4 with xtrtol 20 and Gear integration.
 
 | bench | simulated time | runs | wall time of one run |
 |---|---|---|---|
-| calibrate | about 56 us, 87 search cycles and a 15 us read | 6 | 15.2 to 17.2 min |
-| receive (3 corners, 2 samples at tt) | about 73 us, 32 bits at 1 Mbit/s | 5 | 20.0 to 22.3 min |
-| receive_noisy (tt) | about 105 us, 64 bits at 1 Mbit/s | 1 | 31.7 min |
-| current (tt) | about 42 us, to 4 us after CAL_DONE | 1 | 10.2 min |
-| slicer (nominal and two samples at each corner) | a slow ramp, an overdrive run and a hold run | 9 | 2.5 to 5.9 min |
-| steps (nominal and two samples at each corner) | small signal | 9 | 1.8 to 2.9 min |
-| noise, bandwidth | small signal | 6 | 1.5 to 2.7 min |
+| calibrate | about 56 us, 87 search cycles and a 15 us read | 6 | 8.8 to 10.4 min |
+| receive (3 corners, 2 samples at tt) | about 73 us, 32 bits at 1 Mbit/s | 5 | 15.3 to 16.0 min (two stopped runs not counted) |
+| receive_noisy (tt) | about 105 us, 64 bits at 1 Mbit/s | 1 | 23.6 min |
+| current (tt) | about 42 us, to 4 us after CAL_DONE | 1 | 7.3 min |
+| slicer (nominal and two samples at each corner) | a slow ramp, an overdrive run and a hold run | 9 | about 5 min |
+| steps (nominal and two samples at each corner) | small signal | 9 | about 2.5 min |
+| noise, bandwidth | small signal | 6 | about 1.6 min |
 | bias, stability, startup, follower | | 18 | under 0.5 min |
 
-The whole CI run took 52 minutes (3,124 s) with about 330 core-minutes of simulation. That is
-inside the 120 minutes that CI allows but above its 30-minute aim and the 200 core-minutes that a
-2-core machine would need to finish in time. signoff starts the six calibrate runs first and
-receive_noisy only 18 minutes in, so receive_noisy sets the end. On the calibrate bench at tt,
-before the gate resistors were cut, xtrtol 50 took 829 s against 1,272 s at xtrtol 7 under the
-same load; at 50 two calibrate runs of an earlier CI run stopped in the solver, so the fixture uses
-20, which read the same codes, cycles and residual as 7 at slow_cold and fast_hot.
+The whole CI run took 37 minutes (2,244 s) with about 240 core-minutes of simulation, against the
+30-minute and 200 core-minute aims. The earlier run of commit 311b425 took 52 minutes and 330
+core-minutes. signoff starts the six calibrate runs first, so receive_noisy starts about 10
+minutes in and sets the end.
+
+A calibrate run at tt was timed phase by phase (ngspice's rusage after each phase, schematic, eight
+runs side by side). The supply ramp took 1,257 timepoints, the 48-cycle wait 68 a cycle, the
+search 159 a cycle at 4.2 Newton iterations each, and the read with all four comparators clocked
+170 a cycle. ngspice restarts the step at a tenth of the last one at every corner of the clock
+source, and the clock pin's 50 Ohm and 1 pF added a 50 ps tail that kept the step small for about
+20 more points after each edge. Without the 1 pF the wait took 36 timepoints a cycle and the
+search about 144. The CI run above, with neither the 1 pF nor the 2 ns clock edges, ran each
+channel bench in about two thirds of its earlier time; how that splits between the two changes was
+not measured.
