@@ -161,7 +161,11 @@ Review of the first cut
        comparator from the start of the search and for the outer three after CAL_DONE, a
        start-up wait of 48 cycles sized from the startup row, a residual ramp over +/-72.5 uV,
        and the receive records at 1 Mbit/s. reltol 1e-3 is not used: it changed the codes.
-     - The README's CPU table of the CI run.
+       The clock pin has no 1 pF and its edges are 0.5 ns, which cut the channel runs to about
+       two thirds.
+     - The README's CPU table of the CI run: 37 minutes and about 240 core-minutes, against 30
+       and 200. Open. Solver stops at rising clock edges are open too: two receive runs and one
+       slicer run of that CI run stopped.
    * - 10
      - VB has about 230 kOhm of source impedance, and the calibrate bench's light lifts it by
        0.28 V during calibration only, which moves the LNA's offset by +9 to +70 uV, all of one
@@ -213,6 +217,7 @@ Review of the first cut
        comparator and two preamplifier variants with other tail bias failed earlier.
      - Rows ``slicer_kick`` (at most 100 uV left before the next edge) and ``slicer_hold``.
        Threshold rows with two samples at every corner and the slicer bench's overdrive run:
-       the nominal thresholds are inside their rows at every corner, one locked sample at tt is
-       open (its +2VT comparator toggled near threshold). Offset sigma from 30 instances: not
-       measured.
+       the nominal thresholds are inside their rows at every corner; open on fast_hot sample 1
+       (+2VT at 134 mV), tt sample 1 (its +2VT comparator toggled near threshold, so the bench
+       withheld the run) and slow_cold sample 2 (stopped in the solver). Offset sigma from 30
+       instances: not measured.
