@@ -347,4 +347,7 @@ Figures come from schematic simulations at the typical corner unless the entry s
        slow_cold sample 2 stopped on a rising edge at 16.0 us.
      - Not traced. The slicer's clock buffers and the comparators' clock switches, precharge
        devices and latches are still 0.13 um long, and they switch at those edges.
-     - Open. The next candidate is 0.3 um for every device that the clock switches in the slicer.
+     - Open. One more CI run with every clocked and logic device of the slicer 0.3 um long (clock
+       buffers, the comparators' clock switches, precharge devices, filters and SR latches) ran
+       all six calibrate runs through but still lost receive at tt at 56.375 us, on a rising clock
+       edge, so that change was reverted. The stops are not tied to minimum-length devices alone.
