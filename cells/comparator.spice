@@ -30,9 +30,7 @@ xload_p vdda pre_p vssa rppd w=0.5u l=865u
 xload_n vdda pre_n vssa rppd w=0.5u l=865u
 
 * StrongARM, small behind the preamplifier
-* The clock switch, precharge, filter and SR latch are 0.3 um long, not minimum length, because
-* transient runs stopped in the solver as clock edges switched minimum-length devices.
-xclock common clk vssa vssa sg13_lv_nmos w=4u l=0.3u
+xclock common clk vssa vssa sg13_lv_nmos w=2u l=0.13u
 xin_p left pre_p common vssa sg13_lv_nmos w=4u l=0.5u
 xin_n right pre_n common vssa sg13_lv_nmos w=4u l=0.5u
 xlatch_n1 out_l out_r left vssa sg13_lv_nmos w=2u l=0.25u
@@ -41,29 +39,29 @@ xlatch_p1 out_l out_r vdda vdda sg13_lv_pmos w=2u l=0.25u
 xlatch_p2 out_r out_l vdda vdda sg13_lv_pmos w=2u l=0.25u
 
 * precharge while clk is low
-xreset_l out_l clk vdda vdda sg13_lv_pmos w=1u l=0.3u
-xreset_r out_r clk vdda vdda sg13_lv_pmos w=1u l=0.3u
-xreset_left left clk vdda vdda sg13_lv_pmos w=1u l=0.3u
-xreset_right right clk vdda vdda sg13_lv_pmos w=1u l=0.3u
+xreset_l out_l clk vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+xreset_r out_r clk vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+xreset_left left clk vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+xreset_right right clk vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 
 * metastability filter
 * Near balance both outputs sag together. Each side is an inverter supplied from the opposite
 * output, so set or reset rises only once the outputs have split, and the SR latch state never
 * loads the StrongARM outputs unequally.
-xfilter_lp set out_l out_r vdda sg13_lv_pmos w=2u l=0.3u
-xfilter_ln set out_l vssa vssa sg13_lv_nmos w=0.6u l=0.3u
-xfilter_rp reset out_r out_l vdda sg13_lv_pmos w=2u l=0.3u
-xfilter_rn reset out_r vssa vssa sg13_lv_nmos w=0.6u l=0.3u
+xfilter_lp set out_l out_r vdda sg13_lv_pmos w=1u l=0.13u
+xfilter_ln set out_l vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+xfilter_rp reset out_r out_l vdda sg13_lv_pmos w=1u l=0.13u
+xfilter_rn reset out_r vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 
 * NOR SR latch
-xnor_q_p1 q_p q_bar vdda vdda sg13_lv_pmos w=2u l=0.3u
-xnor_q_p2 q reset q_p vdda sg13_lv_pmos w=2u l=0.3u
-xnor_q_n1 q q_bar vssa vssa sg13_lv_nmos w=0.6u l=0.3u
-xnor_q_n2 q reset vssa vssa sg13_lv_nmos w=0.6u l=0.3u
-xnor_qb_p1 q_bar_p q vdda vdda sg13_lv_pmos w=2u l=0.3u
-xnor_qb_p2 q_bar set q_bar_p vdda sg13_lv_pmos w=2u l=0.3u
-xnor_qb_n1 q_bar q vssa vssa sg13_lv_nmos w=0.6u l=0.3u
-xnor_qb_n2 q_bar set vssa vssa sg13_lv_nmos w=0.6u l=0.3u
+xnor_q_p1 q_p q_bar vdda vdda sg13_lv_pmos w=1u l=0.13u
+xnor_q_p2 q reset q_p vdda sg13_lv_pmos w=1u l=0.13u
+xnor_q_n1 q q_bar vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+xnor_q_n2 q reset vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+xnor_qb_p1 q_bar_p q vdda vdda sg13_lv_pmos w=1u l=0.13u
+xnor_qb_p2 q_bar set q_bar_p vdda sg13_lv_pmos w=1u l=0.13u
+xnor_qb_n1 q_bar q vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+xnor_qb_n2 q_bar set vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 
 * estimated wire loads
 cwire_tail_s tail_s vssa 1f

@@ -7,23 +7,22 @@ xladder iref vtail hi4 hi3 hi2 hi1 mid lo1 lo2 lo3 lo4 vdda vssa ladder
 * gate the centre comparator's clock on VDDA
 * A comparator whose enable is low stays in precharge and its SR latch holds the last decision.
 * Each buffer has 1 um of pMOS for every comparator it drives, the edge rate of the single
-* buffer that clocked all four before, at twice the width for 0.3 um of length. Gates and
-* buffers are 0.3 um long: with minimum-length devices in the clock path, transient runs stopped
-* in the solver as the clock's edges switched them.
+* buffer that clocked all four before. The gates are 0.3 um long: with minimum-length gates on
+* the clock pin, transient runs stopped in the solver as the clock's rising edge turned them on.
 xgate_centre_p1 clk_b_centre clk vdda vdda sg13_lv_pmos w=2u l=0.3u
 xgate_centre_p2 clk_b_centre centre_en vdda vdda sg13_lv_pmos w=2u l=0.3u
 xgate_centre_n1 clk_b_centre clk gate_centre vssa sg13_lv_nmos w=2u l=0.3u
 xgate_centre_n2 gate_centre centre_en vssa vssa sg13_lv_nmos w=2u l=0.3u
-xbuf_centre_p clk_centre clk_b_centre vdda vdda sg13_lv_pmos w=2u l=0.3u
-xbuf_centre_n clk_centre clk_b_centre vssa vssa sg13_lv_nmos w=1u l=0.3u
+xbuf_centre_p clk_centre clk_b_centre vdda vdda sg13_lv_pmos w=1u l=0.13u
+xbuf_centre_n clk_centre clk_b_centre vssa vssa sg13_lv_nmos w=0.5u l=0.13u
 
 * gate the outer comparators' clock
 xgate_outer_p1 clk_b_outer clk vdda vdda sg13_lv_pmos w=2u l=0.3u
 xgate_outer_p2 clk_b_outer outer_en vdda vdda sg13_lv_pmos w=2u l=0.3u
 xgate_outer_n1 clk_b_outer clk gate_outer vssa sg13_lv_nmos w=2u l=0.3u
 xgate_outer_n2 gate_outer outer_en vssa vssa sg13_lv_nmos w=2u l=0.3u
-xbuf_outer_p clk_outer clk_b_outer vdda vdda sg13_lv_pmos w=6u l=0.3u
-xbuf_outer_n clk_outer clk_b_outer vssa vssa sg13_lv_nmos w=3u l=0.3u
+xbuf_outer_p clk_outer clk_b_outer vdda vdda sg13_lv_pmos w=3u l=0.13u
+xbuf_outer_n clk_outer clk_b_outer vssa vssa sg13_lv_nmos w=1.5u l=0.13u
 
 * comparators at -VT/2, 0, +VT and +2VT
 * Each preamplifier is degenerated just enough to stay linear out to its own reference, which
