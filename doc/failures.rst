@@ -293,8 +293,9 @@ Figures come from schematic simulations at the typical corner unless the entry s
        replaced by plain inverters (three still stopped, all at slow_cold), 2 fF on the gates'
        inner nodes (three), the gates' stacks swapped (two), transmission-gate enables (one),
        5 ns clock edges (two) and 0.5 ns edges (none, but with them two fast_hot samples and one
-       tt sample of the new comparator's slicer bench stopped 0.1 ns into an edge). A 10 aF
-       shunt on every node (ngspice's cshunt) left four of six stopping. A calibrate deck at tt
+       tt sample of the new comparator's slicer bench stopped 0.1 ns into an edge). With a 10 aF
+       shunt on every node (ngspice's cshunt), five of seven decks stopped again; the other two
+       were cut short without a stop. A calibrate deck at tt
        without the clock pin's 1 pF stopped the same way at 44.88 us.
      - The enable gates on the clock pin are drawn 0.3 um long instead of 0.13 um (and twice as
        wide). All eight slicer decks that had stopped, with 2 ns and with 0.5 ns edges, then ran
