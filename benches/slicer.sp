@@ -126,9 +126,10 @@ meas tran tap3_v find tap3 at=11u
 * tt), because a threshold outside its window is found only to the step between windows, and
 * the overdrive run then refuses it.
 let width0 = 10m + 0.05 * abs(tap0_v)
+let width1 = 8m
 let width2 = 10m + 0.05 * abs(tap2_v)
 let width3 = 10m + 0.05 * abs(tap3_v)
-let widths = width0 + 8m + width2 + width3
+let widths = width0 + width1 + width2 + width3
 let ramp_peak = 13u + (29 + 2000 * widths) * 250n
 let ramp_end = 13u + (57 + 3000 * widths) * 250n
 set peak_time = $&ramp_peak
@@ -136,6 +137,7 @@ alterparam centre0 = $&tap0_v
 alterparam centre2 = $&tap2_v
 alterparam centre3 = $&tap3_v
 alterparam window0 = $&width0
+alterparam window1 = $&width1
 alterparam window2 = $&width2
 alterparam window3 = $&width3
 alterparam ramp_on = 1
