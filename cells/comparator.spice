@@ -26,6 +26,7 @@ xref_p pre_p refp source_rp vssa sg13_lv_nmos w=4u l=2u
 xref_n pre_n refn source_rn vssa sg13_lv_nmos w=4u l=2u
 
 * preamplifier loads
+* 450 kOhm at about 0.55 uA a side leaves 0.11 V across the input pairs at fast_hot.
 xload_p vdda pre_p vssa rppd w=0.5u l=865u
 xload_n vdda pre_n vssa rppd w=0.5u l=865u
 

@@ -144,8 +144,8 @@ benches at reltol 1e-4 with xtrtol 20 and Gear integration.
 | noise, bandwidth | small signal | 6 | about 1.6 min |
 | bias, stability, startup, follower | | 18 | under 0.5 min |
 
-The whole CI run took 37 minutes (2,244 s) with about 240 core-minutes of simulation, against the
-30-minute and 200 core-minute aims. The earlier run of commit 311b425 took 52 minutes and 330
+The whole CI run took 37 minutes (2,244 s) with about 240 core-minutes of simulation. That misses
+the 30-minute and 200 core-minute aims, and stays open. The earlier run of commit 311b425 took 52 minutes and 330
 core-minutes. signoff starts the six calibrate runs first, so receive_noisy starts about 10
 minutes in and sets the end.
 
