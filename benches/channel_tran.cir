@@ -23,10 +23,21 @@ iref 0 iref dc {iref}
 riref 0 iref 100meg
 ciref iref 0 1p
 
-* 4 MHz clock from 50 Ohm with 0.5 ns edges
-* With 2 ns edges, runs stopped in the solver in the middle of clock edges, where the first gates
-* of the slicer's clock path switch. The faster edge crosses that range in a few steps.
-vclock clock 0 pulse(0 {vddd} 125n 0.5n 0.5n 124.5n 250n)
+* 4 MHz clock from 50 Ohm with 0.5 ns edges, rising at 125 ns and every 250 ns after
+* The PSP devices have no voltage limiting through OSDI, so Newton can diverge in a step that
+* takes the clock through the logic thresholds at once, and ngspice 45 starts every smaller retry
+* from the failed iterate (NaN) until "timestep too small". Two things keep those steps short:
+* - each edge is a straight line with corners at 30 to 70 % of its swing; each corner is a
+*   breakpoint, after which ngspice steps at most a tenth of the next segment;
+* - the waveform is a repeating PWL whose period starts in the middle of the low phase. At the
+*   start of a pulse source's period ngspice can find the time within the period one rounding
+*   error short of a full period, set no breakpoint at the end of the rise, and step across the
+*   whole edge.
+vclock clock 0 pwl(0 0 62.5n 0
++ {62.5n+0.15n} {0.3*vddd} {62.5n+0.2n} {0.4*vddd} {62.5n+0.25n} {0.5*vddd} {62.5n+0.3n} {0.6*vddd} {62.5n+0.35n} {0.7*vddd}
++ 63n {vddd} 187.5n {vddd}
++ {187.5n+0.15n} {0.7*vddd} {187.5n+0.2n} {0.6*vddd} {187.5n+0.25n} {0.5*vddd} {187.5n+0.3n} {0.4*vddd} {187.5n+0.35n} {0.3*vddd}
++ 188n 0 250n 0) r=0 td=62.5n
 rclock clock clk 50
 
 * reset released at 90 % of VDDA

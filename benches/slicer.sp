@@ -23,9 +23,14 @@ iref vdda iref 2u
 rref vdda iref 100meg
 cref vdda iref 1p
 
-* 4 MHz clock at VDDD level, starting after the supply ramp
-* Its edges are 0.5 ns, as in the channel, for the same solver stops.
-vclk clk_source 0 pulse(0 {vddd} 12u 0.5n 0.5n 124.5n {period})
+* 4 MHz clock at VDDD level with 0.5 ns edges, rising at 12 us and every period after
+* Drawn as in the channel fixture, with corners at 30 to 70 % of each edge and a period that
+* starts in the middle of the low phase, for the solver stops given there.
+vclk clk_source 0 pwl(0 0 {period/4} 0
++ {period/4+0.15n} {0.3*vddd} {period/4+0.2n} {0.4*vddd} {period/4+0.25n} {0.5*vddd} {period/4+0.3n} {0.6*vddd} {period/4+0.35n} {0.7*vddd}
++ {period/4+0.5n} {vddd} {period*3/4} {vddd}
++ {period*3/4+0.15n} {0.7*vddd} {period*3/4+0.2n} {0.6*vddd} {period*3/4+0.25n} {0.5*vddd} {period*3/4+0.3n} {0.4*vddd} {period*3/4+0.35n} {0.3*vddd}
++ {period*3/4+0.5n} 0 {period} 0) r=0 td={12u-period/4}
 rclk clk_source clk 50
 
 * enables at VDDD level, the outer one dropped for part of the hold run

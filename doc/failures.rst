@@ -352,3 +352,28 @@ Figures come from schematic simulations at the typical corner unless the entry s
        buffers, the comparators' clock switches, precharge devices, filters and SR latches) ran
        all six calibrate runs through but still lost receive at tt at 56.375 us, on a rising clock
        edge, so that change was reverted. The stops are not tied to minimum-length devices alone.
+   * - The solver stops of the entries above, from the first one at 9.6 us on: runs stopped with
+       "timestep too small" on clock edges, in the channel and in the slicer bench alone, and
+       each change against them only moved them to other runs.
+     - Found on the slicer deck that stopped (slow_cold, locked sample 2, 16.0 us) with a copy of
+       the kit's PSP and resistor models, compiled with openvaf outside the project, that print
+       any NaN and any terminal voltage past 4 V. ngspice had stepped from the start of a rising
+       clock edge to 0.5 ns later in one step. At the start of each period ngspice 45's pulse
+       source finds the time within the period with floor(); where that comes out one rounding
+       error short of a full period, it sets no breakpoint at the end of the rise, and the step
+       after the corner is a tenth of the step before it: up to 0.5 ns in the slicer bench and
+       2 ns in the channel. The whole edge then falls into one step. The PSP devices have no
+       voltage limiting through OSDI, so the Newton iterates of that step ran to 17 kV and then
+       to NaN (``set ngdebug``: "node vtail is nan"), and ngspice starts every smaller retry from
+       the failed iterate, so the step fell to its minimum. In that deck's last run, 8 of the 17
+       rising edges went through iterates past 4 V, each at the end of the edge. All but two of
+       the stops on record fall on the start of a clock period; two calibrate runs of one CI run
+       stopped on falling edges (38.50 and 45.00 us), which this does not explain.
+     - The bench clock is a repeating PWL whose period starts in the middle of its low phase
+       (``benches/channel_tran.cir``, ``benches/slicer.sp``); a PWL source finds its next corner
+       from the listed times. The deck that stopped ran through with about the same number of
+       timepoints, and no iterate past 4 V after its operating point. The changes made earlier
+       against these stops (Gear integration, 2 kOhm gate resistors, the bridge's hysteresis,
+       xtrtol 20, 0.3 um enable gates and switch drivers, 0.5 ns clock edges, no capacitor on the
+       clock pin) were not the cure; they stay because the runs that finished meet the rows with
+       them.
