@@ -2,12 +2,12 @@
 
 * solver tolerances
 * The controller's XSPICE devices make ngspice drop trtol from 7 to 1, and xtrtol sets it back.
-* At 20 the calibrate bench read the same codes, cycles and residual (within 0.001 uV) as at 7 on
-* both locked samples at slow_cold and fast_hot. At 50 it was faster still, but two calibrate runs
-* stopped in the solver. reltol stays at 1e-4 because that bench reads microvolts; at 1e-3 the
-* search chose other codes and one run stopped. Gear integration, because the trapezoidal rule
-* stopped with "timestep too small" at rising clock edges where Gear runs through.
-.options reltol=1e-4 xtrtol=20 method=gear
+* At 50 the calibrate bench read the same codes, cycles and residual (within 0.0001 uV) as at 20
+* on both locked samples at tt, and at 20 the same as at 7 at slow_cold and fast_hot. reltol
+* stays at 1e-4 because that bench reads microvolts; at 1e-3 the search chose other codes. Gear
+* integration was chosen against the solver stops that the clock below now prevents, and stays
+* because every figure was made with it.
+.options reltol=1e-4 xtrtol=50 method=gear
 
 * supplies, ramped over 5 us
 vdda vdda 0 pwl(0 0 5u {vdd})
@@ -27,16 +27,16 @@ ciref iref 0 1p
 * The PSP devices have no voltage limiting through OSDI, so Newton can diverge in a step that
 * takes the clock through the logic thresholds at once, and ngspice 45 starts every smaller retry
 * from the failed iterate (NaN) until "timestep too small". Two things keep those steps short:
-* - each edge is a straight line with corners at 30 to 70 % of its swing; each corner is a
+* - each edge is a straight line with corners at 30, 50 and 70 % of its swing; each corner is a
 *   breakpoint, after which ngspice steps at most a tenth of the next segment;
 * - the waveform is a repeating PWL whose period starts in the middle of the low phase. At the
 *   start of a pulse source's period ngspice can find the time within the period one rounding
 *   error short of a full period, set no breakpoint at the end of the rise, and step across the
 *   whole edge.
 vclock clock 0 pwl(0 0 62.5n 0
-+ {62.5n+0.15n} {0.3*vddd} {62.5n+0.2n} {0.4*vddd} {62.5n+0.25n} {0.5*vddd} {62.5n+0.3n} {0.6*vddd} {62.5n+0.35n} {0.7*vddd}
++ {62.5n+0.15n} {0.3*vddd} {62.5n+0.25n} {0.5*vddd} {62.5n+0.35n} {0.7*vddd}
 + 63n {vddd} 187.5n {vddd}
-+ {187.5n+0.15n} {0.7*vddd} {187.5n+0.2n} {0.6*vddd} {187.5n+0.25n} {0.5*vddd} {187.5n+0.3n} {0.4*vddd} {187.5n+0.35n} {0.3*vddd}
++ {187.5n+0.15n} {0.7*vddd} {187.5n+0.25n} {0.5*vddd} {187.5n+0.35n} {0.3*vddd}
 + 188n 0 250n 0) r=0 td=62.5n
 rclock clock clk 50
 

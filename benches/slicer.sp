@@ -24,12 +24,12 @@ rref vdda iref 100meg
 cref vdda iref 1p
 
 * 4 MHz clock at VDDD level with 0.5 ns edges, rising at 12 us and every period after
-* Drawn as in the channel fixture, with corners at 30 to 70 % of each edge and a period that
+* Drawn as in the channel fixture, with corners at 30, 50 and 70 % of each edge and a period that
 * starts in the middle of the low phase, for the solver stops given there.
 vclk clk_source 0 pwl(0 0 {period/4} 0
-+ {period/4+0.15n} {0.3*vddd} {period/4+0.2n} {0.4*vddd} {period/4+0.25n} {0.5*vddd} {period/4+0.3n} {0.6*vddd} {period/4+0.35n} {0.7*vddd}
++ {period/4+0.15n} {0.3*vddd} {period/4+0.25n} {0.5*vddd} {period/4+0.35n} {0.7*vddd}
 + {period/4+0.5n} {vddd} {period*3/4} {vddd}
-+ {period*3/4+0.15n} {0.7*vddd} {period*3/4+0.2n} {0.6*vddd} {period*3/4+0.25n} {0.5*vddd} {period*3/4+0.3n} {0.4*vddd} {period*3/4+0.35n} {0.3*vddd}
++ {period*3/4+0.15n} {0.7*vddd} {period*3/4+0.25n} {0.5*vddd} {period*3/4+0.35n} {0.3*vddd}
 + {period*3/4+0.5n} 0 {period} 0) r=0 td={12u-period/4}
 rclk clk_source clk 50
 
@@ -148,7 +148,7 @@ alterparam window3 = $&width3
 alterparam ramp_on = 1
 reset
 save v(clk) v(outp) v(outn) v(d0) v(d1) v(d2) v(d3) v(vdda) i(vislicer)
-tran 1n $&ramp_end 0 5n
+tran 1n $&ramp_end 0 20n
 wrdata ramp.txt v(clk) v(outp) v(outn) v(d0) v(d1) v(d2) v(d3) v(vdda) i(vislicer)
 
 * locate each rising-ramp switching edge for the overdrive run
@@ -191,7 +191,7 @@ alterparam ramp_on = 0
 alterparam decide_on = 1
 reset
 save v(clk) v(outp) v(outn) v(d0) v(d1) v(d2) v(d3) v(vdda)
-tran 1n 19.2u 0 5n
+tran 1n 19.2u 0 20n
 wrdata decide.txt v(clk) v(outp) v(outn) v(d0) v(d1) v(d2) v(d3) v(vdda)
 
 * hold the outer decisions with their clock stopped, and watch the kick at a steady input
@@ -199,7 +199,7 @@ alterparam decide_on = 0
 alterparam hold_on = 1
 reset
 save v(clk) v(outp) v(outn) v(d0) v(d1) v(d2) v(d3) v(vdda) v(outer_en) v(hold)
-tran 1n 16.6u 0 5n
+tran 1n 16.6u 0 20n
 wrdata hold.txt v(clk) v(outp) v(outn) v(d0) v(d1) v(d2) v(d3) v(vdda) v(outer_en) v(hold)
 .endc
 .end

@@ -368,12 +368,22 @@ Figures come from schematic simulations at the typical corner unless the entry s
        the failed iterate, so the step fell to its minimum. In that deck's last run, 8 of the 17
        rising edges went through iterates past 4 V, each at the end of the edge. All but two of
        the stops on record fall on the start of a clock period; two calibrate runs of one CI run
-       stopped on falling edges (38.50 and 45.00 us), which this does not explain.
+       stopped on falling edges (38.50 and 45.00 us). They fit the second cause below, which
+       was not tested on them.
      - The bench clock is a repeating PWL whose period starts in the middle of its low phase
        (``benches/channel_tran.cir``, ``benches/slicer.sp``); a PWL source finds its next corner
-       from the listed times. The deck that stopped ran through with about the same number of
-       timepoints, and no iterate past 4 V after its operating point. The changes made earlier
-       against these stops (Gear integration, 2 kOhm gate resistors, the bridge's hysteresis,
-       xtrtol 20, 0.3 um enable gates and switch drivers, 0.5 ns clock edges, no capacitor on the
-       clock pin) were not the cure; they stay because the runs that finished meet the rows with
-       them.
+       from the listed times. The deck that stopped then ran through with about the same number
+       of timepoints. The slicer deck at fast_hot on the nominal devices still stopped, at
+       12.2501 us: ngspice had doubled its step from 50 to 200 ps while the clock was still under
+       the logic thresholds, and the step that took the clock from 0.40 to 0.92 V diverged in the
+       same way. Each edge now has corners at 30, 50 and 70 % of its swing, after each of which the
+       step starts at a tenth of the next segment. With them neither deck (fast_hot, and
+       slow_cold on sample 2) had a Newton iterate past 4 V after the operating point. Corners at
+       30, 40, 50, 60 and 70 % did the same at about a quarter more run time (receive at tt),
+       and the slicer bench at fast_hot gave the same thresholds with them as without to 0.01
+       mV. The changes made earlier against these stops (Gear integration, 2 kOhm gate
+       resistors, the bridge's hysteresis, 0.3 um enable gates and switch drivers, 0.5 ns clock
+       edges, no capacitor on the clock pin, the slicer bench's 1 TOhm shunts) were not the
+       cure; they stay because the runs that finished meet the rows with them. xtrtol, held at
+       20 against the stops, is back at 50, where the calibrate bench read the same codes and
+       residuals as at 20 on both samples at tt.
