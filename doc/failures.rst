@@ -249,7 +249,9 @@ Figures come from schematic simulations at the typical corner unless the entry s
        once its noise steps were moved onto multiples of 125 ns.
      - Each step then fell on a corner of the clock source, and ngspice met two breakpoints a
        rounding error apart.
-     - The steps start 1 ns into each clock edge instead.
+     - The steps start 1 ns into each clock edge instead. With the clock drawn as a repeating
+       PWL, steps in the middle of each clock phase (62.5 ns after each edge) met the start of
+       the clock's period at 312.5 ns and stopped the same way, so they stay 1 ns into each edge.
    * - With the 2 kOhm gate resistors, calibrate runs still stopped in the solver at three
        crossed corners (fast_hot_low at 33.1 us, slow_passives_fast at 18.1 us, logic_low at
        41.4 us on node ``ibias``), each 1 to 4 ns after a rising clock edge. itl4 = 50 stopped at
