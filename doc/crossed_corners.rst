@@ -70,11 +70,9 @@ extracted in the chain benches.
 Results
 -------
 
-The bias benches (bias, stability, startup, follower) ran with the two locked mismatch samples as
-well as the nominal devices. The chain and slicer benches ran before the MIM on each slicer input
-was added, so their poles of the 3 dB stage are up to about 1 MHz higher than the design's now. The chain, slicer and calibrate benches ran on the nominal devices
-only, so rows with samples show no figure there and their values below come from the benches'
-logs.
+The figures below come from one ``make crossed`` run of commit 73bad83, the design of the CI run
+in the README, on the nominal devices only. Rows with mismatch samples print no verdict in such a
+run, so their figures below come from the benches' logs.
 
 .. list-table::
    :header-rows: 1
@@ -86,11 +84,11 @@ logs.
      - Worst crossing
    * - noise
      - at most 1.8 nA rms
-     - 0.78 to 1.11 nA rms
+     - 0.77 to 1.10 nA rms
      - fast_hot_low
    * - bandwidth
      - at least 2.5 MHz
-     - 3.31 to 4.14 MHz
+     - 3.21 to 3.99 MHz
      - slow_hot_low
    * - pga_step_6db
      - 5.4 to 6.6 dB
@@ -102,9 +100,9 @@ logs.
      - fast_passives_slow
    * - stage_pole
      - at least 9.5 MHz
-     - 9.75 to 15.1 MHz
+     - 9.75 to 14.75 MHz
      - slow_hot_low
-   * - gain_43db (nominal devices)
+   * - gain_43db
      - 42 to 44 dB
      - 42.07 to 44.04 dB
      - slow_passives_fast, above the row
@@ -116,10 +114,10 @@ logs.
      - at most 20 us
      - 6.37 to 9.23 us
      - slow_cold_high
-   * - sink_error (nominal and both samples)
+   * - sink_error
      - at most 1 nA
-     - 0.04 to 0.65 nA
-     - fast_hot_low, nominal
+     - 0.39 to 0.65 nA
+     - fast_hot_low
    * - vb_shift
      - at most 10 mV
      - 3.15 to 5.80 mV
@@ -128,46 +126,49 @@ logs.
      - at most 8.7 %
      - 0.08 to 0.70 %
      - fast_hot_low
+   * - offset_residual
+     - at most 60 uV
+     - 0.49 to 14.29 uV, 87 cycles in every run
+     - fast_passives_slow
    * - slicer_kick
      - at most 100 uV
-     - 0.005 to 0.013 uV
-     - slow_hot_low
+     - 0.89 to 88.96 uV
+     - fast_passives_slow
    * - slicer_hold
      - 0 decisions
      - 0 at every crossing
      -
-   * - data comparator threshold, rising (from the bench's log)
-     - 80 to 120 mV
-     - 107.6 to 152.8 mV, with 10 to 21 mV of hysteresis
-     - slow_hot_low, above the row
+   * - thresholds, rising
+     - -65 to -35, -10 to 10, 80 to 120 and 170 to 230 mV
+     - -53.7 to -43.2, -0.03 to 0.54, 87.7 to 108.3 and 174.6 to 216.5 mV
+     - fast_passives_slow withheld, see below
    * - slicer supply current
      -
-     - 12.0 to 16.5 uA
-     - fast_passives_slow
+     - 11.4 to 13.6 uA
+     - fast_cold_high
+
+Every transient ran to its end: the slicer bench and the calibrate bench at all eight crossings.
+The stage poles above 13 MHz (up to 14.75 MHz at fast_cold_high) lie outside the typical
+corner's 10.5 to 13 MHz, which applies at tt only.
 
 What failed
 -----------
 
-- The calibrate bench stopped in the solver at three crossings (fast_hot_low at 33.1 us,
-  slow_passives_fast at 18.1 us and logic_low at 41.4 us), each a few nanoseconds after a rising
-  clock edge. The bridge into the controller then got hysteresis, and the first two decks ran
-  through. logic_low was not run again. The failure and its fix are in the design failures.
-- The servo's start-up took 9.23 us at slow_cold_high, within 0.8 us of the controller's wait of
-  40 cycles. The wait is now 48 cycles (12 us).
+- At fast_passives_slow (fast transistors at 1.32 V and 85 C against slow passives) the slicer
+  bench withheld its thresholds. Its ramp put the +2VT comparator at 239.2 mV against a tap of
+  221.9 mV, above the row's 230 mV, and the comparator did not toggle in the overdrive run. The
+  kick left at the next decision was 89 uV, against 100 uV. The case is listed under the open
+  threshold rows in ``signoff/pending`` and is not kept as a row of its own.
 - The chain gain reads 44.04 dB at slow_passives_fast, above the 42 to 44 dB of ``gain_43db``.
   That row is already open at the locked corners for the same cause (each stage's output
-  resistance follows the tail current), so the case is listed under it and not kept as a row
-  of its own.
-- With the 2 kOhm gate resistors, the slicer bench withholds its thresholds at every crossing,
-  as it does at the locked corners. From the bench's log, the data comparator switches at 107.6
-  to 152.8 mV rising, against 80 to 120 mV. The threshold rows stay open in ``signoff/pending``.
+  resistance follows the tail current), so the case is listed under it.
+- The servo's start-up took 9.23 us at slow_cold_high, against the controller's wait of 48 cycles
+  (12 us).
 
 Calibrate at the crossings
 --------------------------
 
-The calibrate bench ran at xtrtol 50 on the nominal devices. Six crossings come from the run
-without the bridge's hysteresis, and fast_hot_low and slow_passives_fast from the run with it.
-The channel now integrates at xtrtol 20, and these decks were not run again at that setting.
+The calibrate bench ran at xtrtol 50 on the nominal devices, with the bench clock of the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -179,42 +180,42 @@ The channel now integrates at xtrtol 20, and these decks were not run again at t
      - Falling read (uV)
      - Residual (uV, limit 60)
    * - slow_cold_high
-     - 93
-     - 3.44
+     - 87
+     - 9.38
      - -8.40
-     - 2.48
+     - 0.49
    * - slow_hot_low
      - 87
-     - -2.51
-     - -14.14
-     - 8.32
+     - 9.16
+     - -2.44
+     - 3.36
    * - fast_hot_low
      - 87
-     - 3.05
-     - -6.63
-     - 1.79
+     - 7.93
+     - -1.74
+     - 3.10
    * - fast_cold_high
      - 87
-     - -1.93
-     - -11.91
-     - 6.92
+     - 13.11
+     - 3.16
+     - 8.14
    * - slow_passives_fast
      - 87
-     - -2.32
-     - -7.75
-     - 5.04
+     - 8.69
+     - -2.24
+     - 3.22
    * - fast_passives_slow
-     - 91
-     - -7.44
-     - -12.85
-     - 10.15
+     - 87
+     - 19.67
+     - 8.90
+     - 14.29
    * - logic_low
-     - stopped at 41.4 us
-     -
-     -
-     -
+     - 87
+     - 19.34
+     - 3.24
+     - 11.29
    * - logic_high
      - 87
-     - -2.24
-     - -7.59
-     - 4.92
+     - 8.56
+     - -2.18
+     - 3.19

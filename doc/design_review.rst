@@ -28,8 +28,8 @@ First review
      - The sink is on at every setting, mirrored from IBIAS through a long-L cascoded mirror, and
        the residual is read at 1 kOhm with the sink on.
      - Row ``sink_error`` (bias bench, at most 1 nA, every corner), rows ``receive`` and
-       ``receive_noisy``, and the calibrate bench's read at 1 kOhm. Nominal 0.18 to 0.39 nA, but locked
-       sample 1 reads 6.96 nA at tt, so the row is open (finding 12). Receive rows met.
+       ``receive_noisy``, and the calibrate bench's read at 1 kOhm. 0.04 to 0.53 nA on the nominal
+       devices and both samples at every corner, met (finding 12). Receive rows met.
    * - 2
      - With a constant IBIAS the chain gain moves 4.6 dB down at fast_hot and 2.6 dB up at
        slow_cold, so the fixed data threshold loses ones or zeros.
@@ -37,8 +37,8 @@ First review
      - A replica-bias servo sets every tail so that a replica device's gm equals 1/R_ref; each
        stage's gain becomes a ratio of rppd resistors.
      - Rows ``servo_stability``, ``bias_startup`` and ``gain_43db`` (within 1 dB of 43 dB at every
-       corner), and ``receive`` at every corner. Phase margin 84.4 to 91.3 degrees and start-up 7.2
-       to 7.5 us, met. Receive met at every corner. ``gain_43db`` is open on one mismatch sample
+       corner), and ``receive`` at every corner. Phase margin 84.4 to 91.3 degrees and start-up 7.53
+       to 8.15 us, met. Receive met at every corner. ``gain_43db`` is open on one mismatch sample
        (finding 11).
    * - 3
      - The data comparator's threshold is scaled by the ratio of its pairs' gm, and its own offset
@@ -47,7 +47,9 @@ First review
      - The ladder hangs from a replica of the 3 dB stage's load, so its taps straddle the chain
        output's common mode, and the comparators are sized for 3 mV of offset sigma.
      - Rows ``threshold_*`` (slicer bench, every corner). The offset sigma from 30 instances
-       waits for the model bench. Open: fast_hot gives -46.0, -0.1, 91.8 and 185.6 mV; at tt and slow_cold the bench refuses the data comparator's 1 mV memory. Offset sigma is about 7 mV against 3 mV.
+       waits for the model bench. Open: every nominal threshold is inside its row at every
+       corner, and the +2VT comparator misses on one sample (finding 14 of the review of the
+       first cut).
    * - 4
      - Calibration noise at the comparator is 5 to 9 mV rms at 43 dB, and single reads on PGA2
        and PGA3 cannot be undone by later votes.
@@ -63,8 +65,8 @@ First review
      - Each stage's pole is 10.5 to 13 MHz at tt and at least 9.5 MHz everywhere, set with a
        cap_cmim where needed; select switches are part of each sense value.
      - Rows ``stage_pole_typical``, ``stage_pole`` and ``bandwidth``, with the extracted core in
-       the chain. Met: poles 11.71 to 12.23 MHz at tt and at least 9.82 MHz at slow_cold,
-       bandwidth 3.26 to 4.05 MHz.
+       the chain. Met: poles 11.51 to 12.23 MHz at tt and at least 9.82 MHz at slow_cold,
+       bandwidth 3.23 to 3.96 MHz.
    * - 6
      - A noiseless transient leaves a residual near one trim unit, so the model agrees with it
        even with every trim step 30 % wrong.
@@ -87,8 +89,8 @@ First review
      - medium
      - CPU time per clock cycle measured first and every transient budgeted from it;
        receive_noisy calibrates one state and runs exactly 64 bits.
-     - CPU table in the README: about 5 s of wall time per clock cycle with eight runs side by
-       side, and 81 minutes for the whole CI run (finding 9).
+     - CPU table in the README: receive_noisy runs in 14.2 minutes, and the whole CI run in 25
+       minutes (finding 9).
 
 Second review
 -------------
@@ -135,7 +137,7 @@ Second review
        the short.
      - The calibrate bench keeps 1.4 uA of signal on IN through calibration; row
        ``offset_residual``. Fixed. The residual's common sign came from VB moving under the light
-       (finding 10); with VB held by a follower it is 0.01 to 5.99 uV on both samples at every
+       (finding 10); with VB held by a follower it is 0.02 to 12.55 uV on both samples at every
        corner.
 
 Review of the first cut
@@ -155,17 +157,18 @@ Review of the first cut
        1 with XSPICE present, the controller waited 100 cycles for a bias that settled in 2.4 to
        4.8 us, and all four comparators are clocked while only the centre one is read.
      - high
-     - Gear integration with xtrtol 20 at reltol 1e-4 in the channel fixture (same codes, cycles
-       and residual as xtrtol 7 on both locked samples at slow_cold and fast_hot; at 50 two runs
-       stopped in the solver), a clock enable for the centre
-       comparator from the start of the search and for the outer three after CAL_DONE, a
-       start-up wait of 48 cycles sized from the startup row, a residual ramp over +/-72.5 uV,
-       and the receive records at 1 Mbit/s. reltol 1e-3 is not used: it changed the codes.
-       The clock pin has no 1 pF and its edges are 0.5 ns, which cut the channel runs to about
-       two thirds.
-     - The README's CPU table of the CI run: 37 minutes and about 240 core-minutes, against 30
-       and 200. Open. Solver stops at rising clock edges are open too: two receive runs and one
-       slicer run of that CI run stopped.
+     - Gear integration with xtrtol 50 at reltol 1e-4 in the channel fixture (the same codes,
+       cycles and residual as xtrtol 20 on both locked samples at tt; reltol 1e-3 changed the
+       codes), a clock enable for the centre comparator from the start of the search and for the
+       outer three after CAL_DONE, a start-up wait of 48 cycles sized from the startup row, a
+       residual ramp over +/-72.5 uV, and the receive records at 1 Mbit/s. The solver stops came
+       from the bench clock: at the start of some periods ngspice stepped across a whole clock
+       edge, PSP through OSDI has no voltage limiting, and a Newton step that diverged left NaN as
+       the start of every retry. The clock is a repeating PWL with corners at 30, 50 and 70 % of
+       each edge.
+     - The README's CPU table of the CI run of commit a2d5f2c: 25 minutes and 158 core-minutes,
+       against 30 and 200. No run of that CI run stopped in the solver, nor any of the 72 runs of
+       the crossed corners. Fixed.
    * - 10
      - VB has about 230 kOhm of source impedance, and the calibrate bench's light lifts it by
        0.28 V during calibration only, which moves the LNA's offset by +9 to +70 uV, all of one
@@ -211,13 +214,13 @@ Review of the first cut
      - Each comparator is a continuous preamplifier (a degenerated differential-difference pair
        with one small tail a pair on the servo's gate and 450 kOhm loads) in front of a small
        StrongARM. The pairs no longer see the clock edge, so the threshold follows the taps.
-       The enable gates on the clock pin are 0.3 um long, which ended the solver stops at
-       rising clock edges (Design failures lists the runs). The StrongARM with 2 kOhm gate resistors
-       before it sat a quarter beyond its taps with about 20 mV of hysteresis; a double-tail
-       comparator and two preamplifier variants with other tail bias failed earlier.
-     - Rows ``slicer_kick`` (at most 100 uV left before the next edge) and ``slicer_hold``.
+       The solver stops met on the way came from the bench clock (finding 9). The StrongARM with
+       2 kOhm gate resistors before it sat a quarter beyond its taps with about 20 mV of
+       hysteresis; a double-tail comparator and two preamplifier variants with other tail bias
+       failed earlier.
+     - Rows ``slicer_kick`` (at most 100 uV left before the next edge) and ``slicer_hold``, met.
        Threshold rows with two samples at every corner and the slicer bench's overdrive run:
-       the nominal thresholds are inside their rows at every corner; open on fast_hot sample 1
-       (+2VT at 134 mV), tt sample 1 (its +2VT comparator toggled near threshold, so the bench
-       withheld the run) and slow_cold sample 2 (stopped in the solver). Offset sigma from 30
-       instances: not measured.
+       every run finishes, and the nominal thresholds are inside their rows at every corner. Open
+       on fast_hot sample 1 (+2VT at 134 mV) and tt sample 1 (its +2VT comparator toggled near
+       threshold, so the bench withheld the run). At fast_hot the ladder's +2VT tap itself sits
+       at 170 to 181 mV, on the row's floor. Offset sigma from 30 instances: not measured.

@@ -389,3 +389,16 @@ Figures come from schematic simulations at the typical corner unless the entry s
        cure; they stay because the runs that finished meet the rows with them. xtrtol, held at
        20 against the stops, is back at 50, where the calibrate bench read the same codes and
        residuals as at 20 on both samples at tt.
+   * - The threshold rows stay open after three comparators: the StrongARM with isolated gates
+       (about 7 mV of offset sigma and 1 mV of memory), the double-tail comparator (76 to 250 mV
+       of kick at the chain output), and the preamplified StrongARM in three bias variants, the
+       last of which is in the design. In the CI run of commit a2d5f2c every nominal threshold is
+       inside its row at every corner, but the +2VT comparator reads 134.0 mV on fast_hot sample
+       1 (row 170 to 230 mV) and toggles near its threshold on tt sample 1, whose thresholds the
+       bench withholds.
+     - At +2VT each pair of the differential-difference preamplifier holds 200 mV across its
+       degeneration, and it gains only about 0.7 there, so the small latch's offset reaches the
+       input nearly undivided. The ladder's taps follow the rppd corner, as the chain's signal
+       does: at fast_hot the +2VT tap is 170 to 181 mV on the nominal devices and both samples,
+       on the row's 170 mV floor, so any negative offset of that comparator misses the row.
+     - Open, listed in ``signoff/pending`` with these figures.

@@ -28,7 +28,7 @@ II-D, moved from 2.5 V to 1.08 to 1.32 V.
 
 ## Results
 
-Every figure below comes from the CI run of commit e75161c: `signoff run signoff/majnull.toml` and
+Every figure below comes from the CI run of commit a2d5f2c: `signoff run signoff/majnull.toml` and
 `signoff run signoff/majnull_core.toml` in a fresh clone. The channel is simulated with every block
 as schematic transistors except the core (LNA and first 6 dB stage with their trims), which is the
 extracted layout (capacitance only). No error model exists yet, so no figure comes from a model. A
@@ -50,12 +50,12 @@ mismatch samples too.
 | supply_current | at most 100 uA (tt) | 86.4 uA | met |
 | servo_stability | at least 60 degrees | 84.4 to 91.3 degrees | met |
 | bias_startup | at most 20 us | 7.53 to 8.15 us | met |
-| receive | 0 bit errors | 0 of 32 bits at tt (eye 172 mV) and fast_hot (eye 151 mV); the slow_cold run stopped in the solver at 44.875 us | failed |
+| receive | 0 bit errors | 0 of 32 bits at tt (eye 172 mV), slow_cold (195 mV) and fast_hot (151 mV) | met |
 | receive_noisy | 0 bit errors (tt) | 0 of 64 bits; eye 113 mV | met |
 | logic_bench, logic_reset, logic_routing, logic_setup_slack, logic_hold_slack | | not built yet | open |
 | core_step_6db (core, extracted) | 5.4 to 6.6 dB | 5.99 to 6.10 dB | met |
 | core DRC, LVS, extraction | clean, matched | 0 errors, matched; area 15,445 um2 | met |
-| receive_mismatch (project) | 0 bit errors | 0 of 32 bits on tt sample 1 (eye 175 mV); sample 2 stopped in the solver at 51.625 us | failed |
+| receive_mismatch (project) | 0 bit errors | 0 of 32 bits on both samples at tt (eyes 174 and 193 mV) | met |
 | sink_error (project) | at most 1 nA | 0.04 to 0.53 nA (nominal and both samples, every corner) | met |
 | vb_shift (project) | at most 10 mV | 3.18 to 5.74 mV | met |
 | vb_ringing (project) | at most 8.7 % | 0.09 to 0.68 % | met |
@@ -63,7 +63,7 @@ mismatch samples too.
 | stage_pole_typical (project) | 10.5 to 13 MHz (tt) | 11.51 to 12.23 MHz | met |
 | stage_pole (project) | at least 9.5 MHz | 9.82 MHz lowest (slow_cold) | met |
 | threshold_low, _centre, _data, _high (project) | -50, 0, +100, +200 mV nominal | see below | open |
-| slicer_kick (project) | at most 100 uV | 1.15 to 6.51 uV | met |
+| slicer_kick (project) | at most 100 uV | 0.41 to 10.35 uV | met |
 | slicer_hold (project) | 0 decisions | 0 at every corner | met |
 
 The slicer's thresholds in that run, rising, in mV (rows: -65 to -35, -10 to 10, 80 to 120, 170
@@ -77,7 +77,7 @@ to 230):
 | tt sample 1 | withheld: the +2VT comparator toggled once near its threshold | | | |
 | tt sample 2 | -44.3 | -1.4 | 108.3 | 190.2 |
 | slow_cold sample 1 | -42.4 | -4.5 | 97.3 | 170.6 |
-| slow_cold sample 2 | stopped in the solver at 16.0 us | | | |
+| slow_cold sample 2 | -47.5 | -1.8 | 118.5 | 209.2 |
 | fast_hot sample 1 | -35.2 | -4.8 | 86.0 | 134.0 (missed) |
 | fast_hot sample 2 | -41.3 | -2.0 | 99.5 | 170.8 |
 
@@ -89,12 +89,12 @@ data comparator's decision at its last clock edge; they also print the chain out
 those decisions (`eye_mv`). The slicer bench withholds its thresholds when a comparator fails its
 1 mV overdrive run or toggles near its threshold.
 
-The CI run of commit e75161c ended with `majnull_core` SIGNOFF PASS and `majnull` SIGNOFF FAIL,
-so CI did not pass. The failures outside `signoff/pending` are two solver stops in the whole
-channel after CAL_DONE, on rising clock edges: receive at slow_cold and receive on tt sample 2.
-The slicer bench stopped once more (slow_cold sample 2), at a rising clock edge too. The runs that
-did finish met every row except gain_43db and one threshold (both pending). The planted pga6
-shunt fault was caught by pga_step_6db, and the short trim resistor by the core's LVS.
+The CI run of commit a2d5f2c ended with `majnull_core` SIGNOFF PASS and `majnull` SIGNOFF OPEN,
+so CI passed, and every run in it finished. The rows that failed are all in `signoff/pending`:
+gain_43db, the four threshold rows (the +2VT comparator on fast_hot sample 1, and tt sample 1,
+whose thresholds the bench withheld), and the model and logic rows that are not built yet. The
+planted pga6 shunt fault was caught by pga_step_6db, and the short trim resistor by the core's
+LVS.
 
 ## Using it
 
@@ -131,30 +131,35 @@ While you design, `signoff sim signoff/majnull.toml BENCH --corner tt` runs one 
 ## CPU time
 
 Measured in the CI run above, with up to eight runs side by side on eight cores, the channel
-benches at reltol 1e-4 with xtrtol 20 and Gear integration.
+benches at reltol 1e-4 with xtrtol 50 and Gear integration. A run's time runs from its deck being
+written to its last file.
 
 | bench | simulated time | runs | wall time of one run |
 |---|---|---|---|
-| calibrate | about 56 us, 87 search cycles and a 15 us read | 6 | 8.8 to 10.4 min |
-| receive (3 corners, 2 samples at tt) | about 73 us, 32 bits at 1 Mbit/s | 5 | 15.3 to 16.0 min (two stopped runs not counted) |
-| receive_noisy (tt) | about 105 us, 64 bits at 1 Mbit/s | 1 | 23.6 min |
-| current (tt) | about 42 us, to 4 us after CAL_DONE | 1 | 7.3 min |
-| slicer (nominal and two samples at each corner) | a slow ramp, an overdrive run and a hold run | 9 | about 5 min |
-| steps (nominal and two samples at each corner) | small signal | 9 | about 2.5 min |
-| noise, bandwidth | small signal | 6 | about 1.6 min |
+| calibrate | about 56 us, 87 search cycles and a 15 us read | 6 | 6.2 to 6.6 min |
+| receive (3 corners, 2 samples at tt) | about 73 us, 32 bits at 1 Mbit/s | 5 | 9.0 to 9.5 min |
+| receive_noisy (tt) | about 105 us, 64 bits at 1 Mbit/s | 1 | 14.2 min |
+| current (tt) | about 42 us, to 4 us after CAL_DONE | 1 | 5.1 min |
+| slicer (nominal and two samples at each corner) | a slow ramp, an overdrive run and a hold run | 9 | 2.9 to 3.3 min |
+| steps (nominal and two samples at each corner) | small signal | 9 | 1.3 to 2.7 min |
+| noise, bandwidth | small signal | 6 | 1.1 to 1.9 min |
 | bias, stability, startup, follower | | 18 | under 0.5 min |
 
-The whole CI run took 37 minutes (2,244 s) with about 240 core-minutes of simulation. That misses
-the 30-minute and 200 core-minute aims, and stays open. The earlier run of commit 311b425 took 52 minutes and 330
-core-minutes. signoff starts the six calibrate runs first, so receive_noisy starts about 10
-minutes in and sets the end.
+The whole CI run took 25 minutes (1,475 s), within its 30, with 158 core-minutes of simulation,
+within 200. signoff starts the six calibrate runs first, and receive_noisy started 7.7 minutes
+in and ended last. The CI run of commit e75161c took 37 minutes and about 240 core-minutes.
 
-A calibrate run at tt was timed phase by phase (ngspice's rusage after each phase, schematic, eight
-runs side by side). The supply ramp took 1,257 timepoints, the 48-cycle wait 68 a cycle, the
-search 159 a cycle at 4.2 Newton iterations each, and the read with all four comparators clocked
-170 a cycle. ngspice restarts the step at a tenth of the last one at every corner of the clock
-source, and the clock pin's 50 Ohm and 1 pF added a 50 ps tail that kept the step small for about
-20 more points after each edge. Without the 1 pF the wait took 36 timepoints a cycle and the
-search about 144. The CI run above, with neither the 1 pF nor the 2 ns clock edges, ran each
-channel bench in about two thirds of its earlier time; how that splits between the two changes was
-not measured.
+The saving came from the bench clock and from xtrtol 50. Drawn as a pulse source, the clock let
+ngspice step across a whole edge at the start of some periods. In one run of a slicer deck the
+Newton iterates went past 4 V at 8 of 17 rising edges, and the run stopped at the last of them. The clock is now a repeating
+PWL with corners at 30, 50 and 70 % of each edge (Design failures gives the cause). Outside CI,
+with eight runs side by side, receive at tt took 10.8 minutes with the PWL clock without corners
+at xtrtol 20 and 13.7 minutes with five corners an edge, against 9.0 to 9.5 minutes in the CI
+run.
+
+In the receive record at tt the wait takes 71 timepoints a cycle, the search 93 and the record
+after CAL_DONE, with all four comparators clocked, 100. A calibrate run at tt profiled with the
+pulse clock (2 ns edges, no capacitor on the clock pin) took 36 in the wait, about 144 in the
+search and 170 in its read with all four comparators clocked. The corners cost the quiet wait
+about 25 timepoints an edge, and the clocked phases still got cheaper. Three quarters of the
+timepoints fall in the 3 ns after a clock edge.
