@@ -107,8 +107,8 @@ vhold hold 0 pwl(0 0 13.63u 0 13.631u {0.15*hold_on} {hold_start+130n} {0.15*hol
 
 xslicer outp outn clk centre_en outer_en iref vtail d0 d1 d2 d3 vdda_slicer 0 slicer
 
-* The 1 TOhm shunt on every node (about 1 pA) stops the solver stalling on some clock edges
-* at fast_hot.
+* The 1 TOhm shunt on every node (about 1 pA) went in against solver stops at fast_hot that
+* came from the clock, and stays because every figure was made with it.
 .options method=gear reltol=1e-4 rshunt=1e12
 
 .control
