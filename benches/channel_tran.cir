@@ -23,22 +23,9 @@ iref 0 iref dc {iref}
 riref 0 iref 100meg
 ciref iref 0 1p
 
-* 4 MHz clock from 50 Ohm with 0.5 ns edges, rising at 125 ns and every 250 ns after
-* The PSP devices have no voltage limiting through OSDI, so Newton can diverge in a step that
-* takes the clock through the logic thresholds at once, and ngspice 45 starts every smaller retry
-* from the failed iterate (NaN) until "timestep too small". Two things keep those steps short:
-* - each edge is a straight line with corners at 30, 50 and 70 % of its swing; each corner is a
-*   breakpoint, after which ngspice steps at most a tenth of the next segment;
-* - the waveform is a repeating PWL whose period starts in the middle of the low phase. At the
-*   start of a pulse source's period ngspice can find the time within the period one rounding
-*   error short of a full period, set no breakpoint at the end of the rise, and step across the
-*   whole edge.
-vclock clock 0 pwl(0 0 62.5n 0
-+ {62.5n+0.15n} {0.3*vddd} {62.5n+0.25n} {0.5*vddd} {62.5n+0.35n} {0.7*vddd}
-+ 63n {vddd} 187.5n {vddd}
-+ {187.5n+0.15n} {0.7*vddd} {187.5n+0.25n} {0.5*vddd} {187.5n+0.35n} {0.3*vddd}
-+ 188n 0 250n 0) r=0 td=62.5n
-rclock clock clk 50
+* 4 MHz clock, rising at 125 ns and every 250 ns after
+.include benches/clock.cir
+xclock clk bench_clock start=125n period=250n level={vddd}
 
 * reset released at 90 % of VDDA
 vreset reset 0 pwl(0 0 4.5u 0 4.502u {vddd})

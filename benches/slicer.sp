@@ -23,15 +23,9 @@ iref vdda iref 2u
 rref vdda iref 100meg
 cref vdda iref 1p
 
-* 4 MHz clock at VDDD level with 0.5 ns edges, rising at 12 us and every period after
-* Drawn as in the channel fixture, with corners at 30, 50 and 70 % of each edge and a period that
-* starts in the middle of the low phase, for the solver stops given there.
-vclk clk_source 0 pwl(0 0 {period/4} 0
-+ {period/4+0.15n} {0.3*vddd} {period/4+0.25n} {0.5*vddd} {period/4+0.35n} {0.7*vddd}
-+ {period/4+0.5n} {vddd} {period*3/4} {vddd}
-+ {period*3/4+0.15n} {0.7*vddd} {period*3/4+0.25n} {0.5*vddd} {period*3/4+0.35n} {0.3*vddd}
-+ {period*3/4+0.5n} 0 {period} 0) r=0 td={12u-period/4}
-rclk clk_source clk 50
+* 4 MHz clock at VDDD level, rising at 12 us and every period after
+.include benches/clock.cir
+xclock clk bench_clock start=12u period={period} level={vddd}
 
 * enables at VDDD level, the outer one dropped for part of the hold run
 venable_centre centre_source 0 {vddd}

@@ -373,8 +373,8 @@ Figures come from schematic simulations at the typical corner unless the entry s
        stopped on falling edges (38.50 and 45.00 us). They fit the second cause below, which
        was not tested on them.
      - The bench clock is a repeating PWL whose period starts in the middle of its low phase
-       (``benches/channel_tran.cir``, ``benches/slicer.sp``); a PWL source finds its next corner
-       from the listed times. The deck that stopped then ran through with about the same number
+       (``benches/clock.cir``, in the channel fixture and the slicer bench); a PWL source finds
+       its next corner from the listed times. The deck that stopped then ran through with about the same number
        of timepoints. The slicer deck at fast_hot on the nominal devices still stopped, at
        12.2501 us: ngspice had doubled its step from 50 to 200 ps while the clock was still under
        the logic thresholds, and the step that took the clock from 0.40 to 0.92 V diverged in the
