@@ -70,8 +70,9 @@ extracted in the chain benches.
 Results
 -------
 
-The figures below come from one ``make crossed`` run of commit 73bad83, the design of the CI run
-in the README, on the nominal devices only. Rows with mismatch samples print no verdict in such a
+The figures below come from one ``make crossed`` run of commit 73bad83, on the nominal devices
+only. Its circuits and bench clock are those of the CI run in the README, where the clock has
+since moved into a shared subcircuit. Rows with mismatch samples print no verdict in such a
 run, so their figures below come from the benches' logs.
 
 .. list-table::

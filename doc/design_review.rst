@@ -89,7 +89,7 @@ First review
      - medium
      - CPU time per clock cycle measured first and every transient budgeted from it;
        receive_noisy calibrates one state and runs exactly 64 bits.
-     - CPU table in the README: receive_noisy runs in 14.2 minutes, and the whole CI run in 25
+     - CPU table in the README: receive_noisy runs in 15.4 minutes, and the whole CI run in 26
        minutes (finding 9).
 
 Second review
@@ -166,7 +166,7 @@ Review of the first cut
        edge, PSP through OSDI has no voltage limiting, and a Newton step that diverged left NaN as
        the start of every retry. The clock is a repeating PWL with corners at 30, 50 and 70 % of
        each edge.
-     - The README's CPU table of the CI run of commit a2d5f2c: 25 minutes and 158 core-minutes,
+     - The README's CPU table of the CI run of commit 57ad51f: 26 minutes and 170 core-minutes,
        against 30 and 200. No run of that CI run stopped in the solver, nor any of the 72 runs of
        the crossed corners. Fixed.
    * - 10

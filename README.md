@@ -28,7 +28,7 @@ II-D, moved from 2.5 V to 1.08 to 1.32 V.
 
 ## Results
 
-Every figure below comes from the CI run of commit a2d5f2c: `signoff run signoff/majnull.toml` and
+Every figure below comes from the CI run of commit 57ad51f: `signoff run signoff/majnull.toml` and
 `signoff run signoff/majnull_core.toml` in a fresh clone. The channel is simulated with every block
 as schematic transistors except the core (LNA and first 6 dB stage with their trims), which is the
 extracted layout (capacitance only). No error model exists yet, so no figure comes from a model. A
@@ -89,7 +89,7 @@ data comparator's decision at its last clock edge; they also print the chain out
 those decisions (`eye_mv`). The slicer bench withholds its thresholds when a comparator fails its
 1 mV overdrive run or toggles near its threshold.
 
-The CI run of commit a2d5f2c ended with `majnull_core` SIGNOFF PASS and `majnull` SIGNOFF OPEN,
+The CI run of commit 57ad51f ended with `majnull_core` SIGNOFF PASS and `majnull` SIGNOFF OPEN,
 so CI passed, and every run in it finished. The rows that failed are all in `signoff/pending`:
 gain_43db, the four threshold rows (the +2VT comparator on fast_hot sample 1, and tt sample 1,
 whose thresholds the bench withheld), and the model and logic rows that are not built yet. The
@@ -136,17 +136,17 @@ written to its last file.
 
 | bench | simulated time | runs | wall time of one run |
 |---|---|---|---|
-| calibrate | about 56 us, 87 search cycles and a 15 us read | 6 | 6.2 to 6.6 min |
-| receive (3 corners, 2 samples at tt) | about 73 us, 32 bits at 1 Mbit/s | 5 | 9.0 to 9.5 min |
-| receive_noisy (tt) | about 105 us, 64 bits at 1 Mbit/s | 1 | 14.2 min |
-| current (tt) | about 42 us, to 4 us after CAL_DONE | 1 | 5.1 min |
-| slicer (nominal and two samples at each corner) | a slow ramp, an overdrive run and a hold run | 9 | 2.9 to 3.3 min |
-| steps (nominal and two samples at each corner) | small signal | 9 | 1.3 to 2.7 min |
-| noise, bandwidth | small signal | 6 | 1.1 to 1.9 min |
+| calibrate | about 56 us, 87 search cycles and a 15 us read | 6 | 6.9 to 7.4 min |
+| receive (3 corners, 2 samples at tt) | about 73 us, 32 bits at 1 Mbit/s | 5 | 9.4 to 10.3 min |
+| receive_noisy (tt) | about 105 us, 64 bits at 1 Mbit/s | 1 | 15.4 min |
+| current (tt) | about 42 us, to 4 us after CAL_DONE | 1 | 5.6 min |
+| slicer (nominal and two samples at each corner) | a slow ramp, an overdrive run and a hold run | 9 | 3.1 to 3.3 min |
+| steps (nominal and two samples at each corner) | small signal | 9 | 1.3 to 2.5 min |
+| noise, bandwidth | small signal | 6 | 1.2 to 2.0 min |
 | bias, stability, startup, follower | | 18 | under 0.5 min |
 
-The whole CI run took 25 minutes (1,475 s), within its 30, with 158 core-minutes of simulation,
-within 200. signoff starts the six calibrate runs first, and receive_noisy started 7.7 minutes
+The whole CI run took 26 minutes (1,545 s), within its 30, with 170 core-minutes of simulation,
+within 200. signoff starts the six calibrate runs first, and receive_noisy started 7.3 minutes
 in and ended last. The CI run of commit e75161c took 37 minutes and about 240 core-minutes.
 
 The saving came from the bench clock and from xtrtol 50. Drawn as a pulse source, the clock let
@@ -154,7 +154,7 @@ ngspice step across a whole edge at the start of some periods. In one run of a s
 Newton iterates went past 4 V at 8 of 17 rising edges, and the run stopped at the last of them. The clock is now a repeating
 PWL with corners at 30, 50 and 70 % of each edge (Design failures gives the cause). Outside CI,
 with eight runs side by side, receive at tt took 10.8 minutes with the PWL clock without corners
-at xtrtol 20 and 13.7 minutes with five corners an edge, against 9.0 to 9.5 minutes in the CI
+at xtrtol 20 and 13.7 minutes with five corners an edge, against 9.4 to 10.3 minutes in the CI
 run.
 
 In the receive record at tt the wait takes 71 timepoints a cycle, the search 93 and the record
