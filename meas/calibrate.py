@@ -60,8 +60,8 @@ def stage_codes(columns, at_index, high, settled_only=True):
     return codes
 
 
-def trim_step(time, output, codes, clock_edges, window):
-    """Least-squares slope of a stage's settled output against its own code, in V per code."""
+def settled_probes(time, codes, clock_edges, window):
+    """Times 5 ns before each clock edge in the window whose code has held for the settling cycles."""
     start, end = window
     edges = clock_edges[(clock_edges > start) & (clock_edges < end)]
     if edges.size == 0:
@@ -70,16 +70,54 @@ def trim_step(time, output, codes, clock_edges, window):
     code_at = np.interp(probe, time, codes)
     change = np.interp(probe - SETTLE_CYCLES * CLOCK_PERIOD, time, codes)
     settled = np.abs(code_at - change) < 0.5
-    x = np.rint(code_at[settled])
-    y = signals.sample(time, output, probe[settled])
-    if np.unique(x).size < 2:
+    return probe[settled], np.rint(code_at[settled]).astype(int)
+
+
+def trim_step(time, output, codes, clock_edges, window):
+    """Least-squares slope of a stage's settled output against its own code, in V per code."""
+    probe, code = settled_probes(time, codes, clock_edges, window)
+    if np.unique(code).size < 2:
         raise MeasureError("a stage's window holds fewer than two settled codes")
-    slope, _ = np.polyfit(x, y, 1)
+    slope, _ = np.polyfit(code, signals.sample(time, output, probe), 1)
     return slope
 
 
-def residual(time, d1, vin, vref, clock_edges, high, ramp_start, ramp_end, rising=True):
-    """V(IN) - V(REF) at the clock edge where the centre comparator first changes its decision.
+def ramp_gains(time, outputs, vin, clock_edges, window):
+    """Each stage's gain from its output against its input's at the clock edges of the ramp."""
+    start, end = window
+    probe = clock_edges[(clock_edges > start) & (clock_edges < end)] - 5e-9
+    if probe.size < 3:
+        raise MeasureError("fewer than three clock edges on the ramp")
+    previous = signals.sample(time, vin, probe)
+    if np.ptp(previous) <= 0:
+        raise MeasureError("the ramp does not move the input")
+    gains = []
+    for output in outputs:
+        present = signals.sample(time, output, probe)
+        gain, _ = np.polyfit(previous, present, 1)
+        gains.append(gain)
+        previous = present
+    return gains
+
+
+def trim_level(steps, code):
+    """Trim output of a code with the model's bit steps: each bit adds or takes half its step."""
+    return sum(step * (((code >> bit) & 1) - 0.5) for bit, step in enumerate(steps))
+
+
+def stage_offset(time, output, previous, codes, clock_edges, window, gain, steps):
+    """Input-referred offset of a stage, from its settled output at each code of its search."""
+    probe, code = settled_probes(time, codes, clock_edges, window)
+    if probe.size == 0:
+        raise MeasureError("a stage's window holds no settled code")
+    present = signals.sample(time, output, probe)
+    before = signals.sample(time, previous, probe)
+    trims = np.array([trim_level(steps, value) for value in code])
+    return float(np.mean((present - trims) / gain - before))
+
+
+def flip_edge(time, d1, clock_edges, high, ramp_start, ramp_end, rising=True):
+    """Clock edge at which the centre comparator first changes its decision on a ramp.
 
     On a rising ramp the comparator must start low and the first high decision counts; on a
     falling ramp it must start high and the first low decision counts.
@@ -97,9 +135,13 @@ def residual(time, d1, vin, vref, clock_edges, high, ramp_start, ramp_end, risin
     decided = clock_edges[clock_edges < flip]
     if decided.size == 0 or decided[-1] < ramp_start:
         raise MeasureError("no clock edge between the ramp start and the flip")
-    edge = decided[-1]
-    difference = signals.sample(time, np.asarray(vin) - np.asarray(vref), edge)[0]
-    return difference
+    return decided[-1]
+
+
+def residual(time, d1, vin, vref, clock_edges, high, ramp_start, ramp_end, rising=True):
+    """V(IN) - V(REF) at the clock edge where the centre comparator first changes its decision."""
+    edge = flip_edge(time, d1, clock_edges, high, ramp_start, ramp_end, rising)
+    return signals.sample(time, np.asarray(vin) - np.asarray(vref), edge)[0]
 
 
 def main():
