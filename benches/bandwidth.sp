@@ -14,6 +14,12 @@ reset
 * transimpedance from the photodiode current
 ac dec 40 10k 100meg
 let transimpedance = v(outp) - v(outn)
+
+* keep the response for the datasheet
+let transimpedance_db = vdb(transimpedance)
+set wr_singlescale
+set wr_vecnames
+wrdata response.txt transimpedance_db
 meas ac zt_db find vdb(transimpedance) at=10k
 let corner_db = zt_db - 3
 meas ac f3db_hz when vdb(transimpedance)=corner_db

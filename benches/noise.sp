@@ -20,6 +20,12 @@ set ac_plot = $curplot
 
 * output noise, 1 kHz to 10 MHz
 noise v(outp,outn) ipd dec 40 1k 10meg
+
+* keep the spectra for the datasheet
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_spectrum.txt inoise_spectrum onoise_spectrum
 setplot noise2
 let in_rms = onoise_total/{$ac_plot}.transimpedance
 let in_rms_na = in_rms*1e9
