@@ -153,3 +153,46 @@ def test_main_fails_without_table(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
         calibrate.main()
+
+
+def test_ramp_gains_known_stages():
+    # three stages of gain 3, -2 and 1.5 behind a ramped input, each with its own offset
+    time = np.linspace(0, 10e-6, 10001)
+    vin = 1e-4 * np.sin(2 * np.pi * time / 10e-6)
+    first = 3.0 * vin + 2e-3
+    second = -2.0 * first + 1e-3
+    third = 1.5 * second - 4e-3
+    edges = np.arange(PERIOD / 2, 10e-6, PERIOD)
+    gains = calibrate.ramp_gains(time, [first, second, third], vin, edges, (0, 10e-6))
+    assert gains == pytest.approx([3.0, -2.0, 1.5], rel=1e-6)
+
+
+def test_ramp_gains_refuse_a_still_input():
+    time = np.linspace(0, 10e-6, 1001)
+    edges = np.arange(PERIOD / 2, 10e-6, PERIOD)
+    with pytest.raises(MeasureError):
+        calibrate.ramp_gains(time, [np.ones_like(time)], np.zeros_like(time), edges, (0, 10e-6))
+    with pytest.raises(MeasureError):
+        calibrate.ramp_gains(time, [time], time, edges, (0, 0.5e-6))
+
+
+def test_trim_level_weights_each_bit():
+    steps = (1e-3, 2.5e-3, 3e-3)
+    assert calibrate.trim_level(steps, 0) == pytest.approx(-3.25e-3)
+    assert calibrate.trim_level(steps, 6) == pytest.approx(-0.5e-3 + 1.25e-3 + 1.5e-3)
+    assert calibrate.trim_level(steps, 7) == pytest.approx(3.25e-3)
+
+
+@pytest.mark.parametrize("offset", [1.5e-3, -0.7e-3])
+def test_stage_offset_known_answer(offset):
+    # a stage of gain 2 whose output follows its code, with a steady input of 3 mV ahead of it
+    time, _, codes, edges = search_record(1e-3)
+    steps = (1e-3, 2e-3, 4e-3)
+    previous = np.full_like(time, 3e-3)
+    levels = np.array([calibrate.trim_level(steps, int(code)) for code in codes])
+    output = 2.0 * (previous + offset) + levels
+    found = calibrate.stage_offset(time, output, previous, codes, edges, (0, 4e-6), 2.0, steps)
+    assert found == pytest.approx(offset, abs=1e-9)
+    # the wrong sign of gain must give another answer
+    assert calibrate.stage_offset(time, output, previous, codes, edges, (0, 4e-6), -2.0,
+                                  steps) != pytest.approx(offset, abs=1e-4)
