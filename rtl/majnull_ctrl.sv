@@ -6,10 +6,7 @@ module majnull_ctrl (
     input  logic        centre,
     input  logic [3:0]  gain,
     input  logic [1:0]  sense,
-    // Accepted for the twelve-state store, unused while one code set is kept
-    /* verilator lint_off UNUSEDSIGNAL */
     input  logic        cal_all,
-    /* verilator lint_on UNUSEDSIGNAL */
     output logic [20:0] trim,
     output logic [20:0] crossbar,
     output logic [5:0]  gain_high,
@@ -34,6 +31,9 @@ module majnull_ctrl (
     localparam int LastStage = 6;
     localparam int MaxReads = 9;
     localparam int Lead = 3;
+    localparam int States = 12;
+    localparam logic [3:0] LastState = 4'(States - 1);
+    localparam logic [20:0] MidCodes = {7{3'b100}};
 
     logic [WaitWidth-1:0] wait_count;
     logic [1:0]        settle_count;
@@ -41,16 +41,22 @@ module majnull_ctrl (
     logic [1:0]        bit_index;
     logic [3:0]        reads;
     logic signed [2:0] lead;
+    logic [3:0]        cal_state;
+    logic              all_states;
+    logic [21*States-1:0] codes;
 
     logic [4:0]        trim_index;
+    logic [7:0]        code_index;
     logic [3:0]        reads_next;
     logic signed [2:0] lead_next;
     logic              decide;
     logic              above;
     logic [3:0]        gain_state;
+    logic [3:0]        selected;
 
     // Tally this read
     assign trim_index = 5'(3 * stage) + 5'(bit_index);
+    assign code_index = 8'(21 * cal_state) + 8'(trim_index);
     assign reads_next = reads + 4'd1;
     assign lead_next = centre ? lead + 3'sd1 : lead - 3'sd1;
     assign above = lead_next > 3'sd0;
@@ -66,13 +72,18 @@ module majnull_ctrl (
             bit_index <= 2'd2;
             reads <= '0;
             lead <= '0;
-            trim <= {7{3'b100}};
+            cal_state <= '0;
+            all_states <= 1'b0;
+            codes <= {States{MidCodes}};
             cal_busy <= 1'b0;
             cal_done <= 1'b0;
         end else if (!cal_busy && !cal_done) begin
             if (wait_count == WaitWidth'(WaitCycles - 1)) begin
+                // Read CAL_ALL and GAIN once, as the search starts
                 cal_busy <= 1'b1;
                 settle_count <= 2'(SettleCycles);
+                all_states <= cal_all;
+                cal_state <= cal_all ? 4'd0 : gain_state;
             end else begin
                 wait_count <= wait_count + 1'b1;
             end
@@ -85,9 +96,9 @@ module majnull_ctrl (
             end else begin
                 // Clear the bit on an output above zero, then set the next one
                 if (above)
-                    trim[trim_index] <= 1'b0;
+                    codes[code_index] <= 1'b0;
                 if (bit_index != 2'd0)
-                    trim[trim_index - 5'd1] <= 1'b1;
+                    codes[code_index - 8'd1] <= 1'b1;
 
                 reads <= '0;
                 lead <= '0;
@@ -98,6 +109,11 @@ module majnull_ctrl (
                 end else if (stage != 3'(LastStage)) begin
                     bit_index <= 2'd2;
                     stage <= stage + 3'd1;
+                end else if (all_states && cal_state != LastState) begin
+                    // Move on to the next gain state, whose codes still sit at mid code
+                    bit_index <= 2'd2;
+                    stage <= '0;
+                    cal_state <= cal_state + 4'd1;
                 end else begin
                     cal_busy <= 1'b0;
                     cal_done <= 1'b1;
@@ -114,10 +130,13 @@ module majnull_ctrl (
         assign crossbar[3*index+2] = trim[3*index+2] ^ trim[3*index+1];
     end
 
-    // Decode the gain state
+    // Select the state on GAIN, or the one under calibration
+    // Codes and gain bits follow GAIN without a clock, so the chain sees one step when it changes.
     assign gain_state = (gain > 4'd11) ? 4'd11 : gain;
-    assign gain_high[4:0] = ~(5'b11111 << gain_state[3:1]);
-    assign gain_high[5] = gain_state[0];
+    assign selected = cal_busy ? cal_state : gain_state;
+    assign trim = codes[21*selected +: 21];
+    assign gain_high[4:0] = ~(5'b11111 << selected[3:1]);
+    assign gain_high[5] = selected[0];
 
     // Select sense and input
     assign sel_1k = !cal_done || sense == 2'd0;

@@ -59,6 +59,7 @@ def test_controller_bench(tmp_path):
     assert failures == 0
     assert "alternating decisions: 159 cycles" in output
     assert output.count(": 87 cycles,") == 4
+    assert "all states -21.40 mV: 1044 cycles" in output
 
 
 def test_bench_catches_early_read(tmp_path):
@@ -69,7 +70,7 @@ def test_bench_catches_early_read(tmp_path):
 
 
 def test_bench_catches_unknown_codes(tmp_path):
-    controller = mutant(tmp_path, "trim <= {7{3'b100}};", "")
+    controller = mutant(tmp_path, "codes <= {States{MidCodes}};", "")
     failures, unknown, _ = simulate(controller, tmp_path)
     assert unknown > 0
     assert failures >= unknown

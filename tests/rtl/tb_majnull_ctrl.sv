@@ -217,11 +217,14 @@ module tb_majnull_ctrl;
     endtask
 
     // Check outputs once calibration is done
+    // Only the state on GAIN was calibrated, so every other state must show the mid codes.
     task automatic check_done_state(input string name);
-        logic [20:0] held;
+        logic [20:0] held, expected;
+        logic [3:0]  calibrated;
         logic [2:0]  select;
 
         held = trim;
+        calibrated = gain;
         mode = Flip;
         flip_percent = 50;
         for (int value = 0; value < 16; value++) begin
@@ -230,8 +233,10 @@ module tb_majnull_ctrl;
             cal_all = value[2];
             @(posedge clk);
             #1 select = {sel_100k, sel_10k, sel_1k};
-            if (trim !== held)
-                fail($sformatf("%s: codes moved after done", name));
+            expected = ((value > 11 ? 11 : value) == calibrated) ? held : MidCodes;
+            if (trim !== expected)
+                fail($sformatf("%s: codes %s for state %0d after done, expected %s", name,
+                               code_list(trim), value, code_list(expected)));
             if (short_on !== 1'b0 || in_on !== 1'b1 || cal_done !== 1'b1 || cal_busy !== 1'b0)
                 fail($sformatf("%s: short %b in %b done %b busy %b after done", name, short_on,
                                in_on, cal_done, cal_busy));
@@ -269,6 +274,59 @@ module tb_majnull_ctrl;
         if (residual > 0.24 || residual < -0.24)
             fail($sformatf("%s: residual %.3f mV beyond the last step", name, residual));
         check_done_state(name);
+    endtask
+
+    // Calibrate every state with CAL_ALL
+    // The toy chain ignores the gain bits, so every state must end on the reference codes.
+    task automatic run_all_states(input real offset);
+        int edge_count, busy_edge, done_edge, state;
+        logic [20:0] expected;
+        string name;
+
+        name = $sformatf("all states %.2f mV", offset);
+        mode = Sign;
+        offset_mv = offset;
+        gain = 4'd5;
+        cal_all = 1'b1;
+        apply_reset();
+        edge_count = 0;
+        busy_edge = -1;
+        done_edge = -1;
+        while (done_edge < 0 && edge_count < 14 * CycleLimit) begin
+            @(posedge clk);
+            #1 edge_count++;
+            if (busy_edge < 0 && cal_busy === 1'b1) begin
+                busy_edge = edge_count;
+                cal_all = 1'b0;
+            end
+            if (cal_done === 1'b1)
+                done_edge = edge_count;
+            if (busy_edge > 0 && done_edge < 0) begin
+                state = (edge_count - busy_edge) / NoiselessCycles;
+                if (gain_high !== expected_gain_high(state[3:0]))
+                    fail($sformatf("%s: gain bits %b while state %0d is calibrated", name,
+                                   gain_high, state));
+            end
+        end
+
+        expected = reference_codes();
+        if (busy_edge != WaitCycles)
+            fail($sformatf("%s: first bit at edge %0d after reset, not %0d", name, busy_edge,
+                           WaitCycles));
+        if (done_edge - busy_edge != 12 * NoiselessCycles)
+            fail($sformatf("%s: %0d cycles, expected %0d", name, done_edge - busy_edge,
+                           12 * NoiselessCycles));
+        for (int value = 0; value < 12; value++) begin
+            gain = value[3:0];
+            #1 if (trim !== expected)
+                fail($sformatf("%s: state %0d codes %s, reference %s", name, value,
+                               code_list(trim), code_list(expected)));
+            if (gain_high !== expected_gain_high(gain))
+                fail($sformatf("%s: gain bits %b for state %0d", name, gain_high, gain));
+        end
+        $display("%s: %0d cycles, codes %s in every state", name, done_edge - busy_edge,
+                 code_list(expected));
+        gain = 4'd11;
     endtask
 
     // Run searches on flipped decisions
@@ -312,6 +370,8 @@ module tb_majnull_ctrl;
         run_noiseless(37.3);
         run_noiseless(-90.1);
         run_noiseless(0.05);
+
+        run_all_states(-21.4);
 
         $display("searches on random decisions, seed %0d", Seed);
         run_flipped(25, 10);
