@@ -7,6 +7,8 @@ SINGLE_STAGES = 3
 MAX_READS = 9
 LEAD = 3
 SETTLE_CYCLES = 2
+STATES = 12
+WAIT_CYCLES = 48
 
 
 def decide(read, single):
@@ -42,3 +44,12 @@ def search(read, stages=STAGES):
             if bit:
                 codes[stage] |= 1 << (bit - 1)
     return tuple(codes), cycles
+
+
+def search_all(reader, states=STATES):
+    """Codes and cycles of every gain state, calibrated in the controller's order with CAL_ALL.
+
+    reader(state) returns the read function of that state. The controller takes the states from 0
+    up, each from the mid codes, with no cycles between them beyond each search's own settling.
+    """
+    return [search(reader(state)) for state in range(states)]
