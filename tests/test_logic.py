@@ -1,0 +1,118 @@
+"""Logic bench tests"""
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from meas import cocotb_results
+from meas.wrdata import MeasureError
+from tests.logic import run
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "cocotb_results.xml"
+NAMES = ["first", "second", "third", "fourth", "fifth"]
+FAULT = ROOT / "tests" / "faults" / "controller_early_read.patch"
+
+
+def runner(folder, *options, path=None):
+    # run the bench's runner as signoff does, from the project root
+    environment = None if path is None else {"PATH": path}
+    command = [sys.executable, "-m", "tests.logic.run", str(folder), *options]
+    print("running:", " ".join(command), flush=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900,
+                            env=environment)
+    for line in result.stdout.splitlines():
+        if "failed checks" in line or line.startswith(("logic:", "failures =")):
+            print("  " + line.strip(), flush=True)
+    return result
+
+
+def figures(output):
+    return [int(value) for value in re.findall(r"^failures = (\d+)$", output, re.MULTILINE)]
+
+
+def test_counts_failed_and_errored_tests():
+    assert cocotb_results.failures(CASE, NAMES) == 2
+    outcomes = cocotb_results.outcomes(CASE)
+    assert outcomes["second"] == "failed"
+    assert outcomes["third"] == "error"
+    assert outcomes["first"] == "passed"
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        cocotb_results.failures(tmp_path / "results.xml", NAMES)
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text(CASE.read_text()[:400])
+    with pytest.raises(MeasureError):
+        cocotb_results.failures(path, NAMES)
+
+
+def test_tally_that_disagrees_with_its_cases_fails(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text(CASE.read_text().replace('failures="1"', 'failures="0"'))
+    with pytest.raises(MeasureError):
+        cocotb_results.failures(path, NAMES)
+
+
+def test_fewer_tests_than_defined_fails():
+    with pytest.raises(MeasureError, match="did not run"):
+        cocotb_results.failures(CASE, NAMES + ["sixth"])
+
+
+def test_skipped_test_counts_as_not_run(tmp_path):
+    path = tmp_path / "results.xml"
+    text = CASE.read_text().replace('skipped="0"', 'skipped="1"')
+    path.write_text(text.replace('name="fifth" time="0.300">', 'name="fifth" time="0.300"><skipped />'))
+    with pytest.raises(MeasureError, match="fifth"):
+        cocotb_results.failures(path, NAMES)
+
+
+def test_bench_tests_are_found(tmp_path):
+    module = tmp_path / "bench.py"
+    module.write_text("import cocotb\n\n@cocotb.test()\nasync def one(dut):\n    pass\n\n"
+                      "async def helper(dut):\n    pass\n\n@cocotb.test\nasync def two(dut):\n"
+                      "    pass\n")
+    assert run.defined_tests(module) == ["one", "two"]
+    assert len(run.defined_tests()) >= 6
+
+
+def test_runner_fails_without_simulator(tmp_path):
+    empty = tmp_path / "bin"
+    empty.mkdir()
+    result = runner(tmp_path / "run", path=str(empty))
+    assert result.returncode != 0
+    assert figures(result.stdout) == []
+
+
+def test_runner_fails_when_build_fails(tmp_path):
+    broken = tmp_path / "majnull_ctrl.sv"
+    broken.write_text((ROOT / "rtl" / "majnull_ctrl.sv").read_text().replace("endmodule", ""))
+    result = runner(tmp_path / "run", "--controller", str(broken))
+    assert result.returncode != 0
+    assert figures(result.stdout) == []
+
+
+def test_early_read_fault_is_caught(tmp_path):
+    assert FAULT.read_text().startswith("Deliberate test bug")
+    if shutil.which("patch") is None:
+        pytest.fail("patch is not installed, so the fault cannot be applied")
+
+    # apply the fault to a copy of the controller
+    (tmp_path / "rtl").mkdir()
+    shutil.copy(ROOT / "rtl" / "majnull_ctrl.sv", tmp_path / "rtl")
+    applied = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(FAULT)],
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+    result = runner(tmp_path / "run", "--controller", str(tmp_path / "rtl" / "majnull_ctrl.sv"))
+    assert result.returncode == 0, result.stderr[-2000:]
+    found = figures(result.stdout)
+    assert len(found) == 1
+    assert found[0] > 0
