@@ -1,4 +1,5 @@
 """Logic bench tests"""
+import math
 import re
 import shutil
 import subprocess
@@ -9,7 +10,8 @@ import pytest
 
 from meas import cocotb_results
 from meas.wrdata import MeasureError
-from tests.logic import run
+from model.chain import high_gain
+from tests.logic import chain, run
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "cocotb_results.xml"
@@ -116,3 +118,31 @@ def test_early_read_fault_is_caught(tmp_path):
     found = figures(result.stdout)
     assert len(found) == 1
     assert found[0] > 0
+
+
+def test_chain_settles_to_the_static_model():
+    channel, taus, _ = chain.load()
+    clocked = chain.ClockedChain(channel, taus)
+    codes = (1, 6, 4, 5, 4, 4, 3)
+    clocked.change(0.0, codes, high_gain(11))
+    value = clocked.sample(2e-6)
+    assert value == pytest.approx(channel.residual(codes, 11), abs=1e-9)
+
+
+def test_last_stage_step_is_first_order():
+    # move only the last stage's code, so the output follows its own time constant alone
+    channel, taus, _ = chain.load()
+    clocked = chain.ClockedChain(channel, taus)
+    clocked.change(0.0, (4,) * 7, high_gain(11))
+    before = clocked.sample(2e-6)
+    clocked.change(2e-6, (4,) * 6 + (5,), high_gain(11))
+    step = channel.stages[-1].steps[1][0]
+    assert clocked.sample(2e-6 + taus[-1]) - before == pytest.approx(step * (1 - math.exp(-1)),
+                                                                      rel=1e-6)
+    assert clocked.sample(4e-6) - before == pytest.approx(step, rel=1e-6)
+
+
+def test_gain_bits_decode_in_both_directions():
+    assert [chain.state_of(high_gain(state)) for state in range(12)] == list(range(12))
+    with pytest.raises(ValueError):
+        chain.state_of([True, False, True, False, False, False, False])

@@ -59,10 +59,10 @@ def alternating():
 class Harness:
     """The controller with a clocked chain and centre comparator around it."""
 
-    def __init__(self, dut, noise_seed=None):
+    def __init__(self, dut, noisy=False):
         self.dut = dut
-        self.channel, taus, _ = load()
-        rng = None if noise_seed is None else np.random.default_rng(noise_seed)
+        self.channel, taus, self.seed = load()
+        rng = np.random.default_rng(self.seed) if noisy else None
         self.chain = ClockedChain(self.channel, taus, rng)
         self.alternate = False
         self.decision = False
@@ -172,7 +172,7 @@ class Harness:
         """Cycles of each calibrated state, from its first edge to the next state's or cal_done."""
         order = sorted(starts, key=starts.get)
         ends = [starts[state] for state in order[1:]] + [done]
-        return {state: end - starts[state] for state, end in zip(order, ends)}
+        return {state: end - starts[state] for state, end in zip(order, ends) if end is not None}
 
     def finish(self, name):
         self.dut._log.info(f"{name}: {len(self.failures)} failed checks")
@@ -229,7 +229,7 @@ async def all_states_noiseless(dut):
 
 @cocotb.test()
 async def all_states_noisy(dut):
-    harness = Harness(dut, noise_seed=load()[2])
+    harness = Harness(dut, noisy=True)
     channel = harness.channel
     await harness.start(cal_all=1, gain=11)
     done, starts = await harness.calibrate()
@@ -242,12 +242,13 @@ async def all_states_noisy(dut):
         harness.fail(f"cal_done after {done} cycles, budget {TOTAL_BUDGET}")
 
     # judge each residual by the model's own spread at the same noise
-    # A search cannot be shorter than the model's with unanimous votes.
+    # With twelve bounds at the 99.9th percentile, a correct controller crosses one at about 1 %
+    # of seeds. The seeds are fixed, so the outcome repeats.
     fewest = search.search(lambda codes: False)[1]
     for state in range(STATES):
         codes, _ = await harness.stored(state)
         residual = residual_mv(channel, codes, state)
-        bound = noisy_bound(channel, state, load()[2] + 1 + state) * 1e3
+        bound = noisy_bound(channel, state, harness.seed + 1 + state) * 1e3
         noise = channel.noise[state] * 1e3
         dut._log.info(f"all states noisy: state {state:2d} codes {codes} residual "
                       f"{residual:+.3f} mV, bound {bound:.3f} mV, noise {noise:.3f} mV rms, "
