@@ -25,8 +25,8 @@ offset_mv = [2.00, -0.81, -0.93, 1.44, 1.55, -4.05, 0.84]
 comparator_offset_mv = 4.36
 
 # Noise at the comparator
-# The 43 dB state carries 6.5 mV rms, inside the 5 to 8 mV that "majnull architecture" (section
-# Calibration) gives. Every other state is scaled by its chain gain against the 43 dB state, since
-# the noise comes from the LNA and the first PGA stage.
-noise_43db_mv = 6.5
+# The 43 dB state carries 8 mV rms, the calibration noise budget and the top of the 5 to 8 mV
+# range in "majnull architecture" (section Calibration). Every other state is scaled by its chain
+# gain against the 43 dB state, since the noise comes from the LNA and the first PGA stage.
+noise_43db_mv = 8.0
 noise_seed = 20261222
