@@ -13,14 +13,14 @@ gain_low = [3.16, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0]
 step_mv = [7.28, 4.99, 3.69, 2.69, 2.02, 1.63, 1.83]
 
 # Stage poles in MHz
-# The steps bench put the seven poles at 11.51 to 12.23 MHz at tt. Only that range is from the
-# bench; the spread over the stages below was chosen here.
+# The steps bench put the seven poles at 11.51 to 12.23 MHz at tt. Only that range comes from
+# the bench. The values below were chosen to spread over it, in an order chosen here too.
 pole_mhz = [11.5, 11.6, 11.8, 11.9, 12.0, 12.1, 12.2]
 
 # Input-referred stage offsets and the comparator's offset, in mV
-# Drawn once with numpy's default_rng(20261221): normal with sigma 1 mV for the LNA (its design
-# value), 2 mV for each PGA stage and 3 mV for the comparator (its offset budget), rounded to
-# 0.01 mV.
+# Drawn once with numpy's default_rng(20261221) from normal distributions with a sigma of 1 mV
+# for the LNA (its design value), 2 mV for each PGA stage and 3 mV for the comparator (its offset
+# budget), and rounded to 0.01 mV.
 offset_mv = [2.00, -0.81, -0.93, 1.44, 1.55, -4.05, 0.84]
 comparator_offset_mv = 4.36
 

@@ -6,6 +6,8 @@ import shutil
 import sys
 from pathlib import Path
 
+from cocotb_tools.runner import get_runner
+
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "tests" / "logic" / "bench.py"
 CONTROLLER = ROOT / "rtl" / "majnull_ctrl.sv"
@@ -32,9 +34,7 @@ def defined_tests(path=BENCH):
 
 
 def simulate(folder, controller):
-    """Build and run the bench on Icarus; return cocotb's results file."""
-    from cocotb_tools.runner import get_runner
-
+    """Build and run the bench on Icarus, and return the path of cocotb's results file."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise MeasureError(f"{tool} is not installed")
