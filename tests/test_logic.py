@@ -79,7 +79,7 @@ def test_skipped_test_counts_as_not_run(tmp_path):
 def test_bench_tests_are_found(tmp_path):
     module = tmp_path / "bench.py"
     module.write_text("import cocotb\n\n@cocotb.test()\nasync def one(dut):\n    pass\n\n"
-                      "async def helper(dut):\n    pass\n\n@cocotb.test\nasync def two(dut):\n"
+                      "async def settle(dut):\n    pass\n\n@cocotb.test\nasync def two(dut):\n"
                       "    pass\n")
     assert run.defined_tests(module) == ["one", "two"]
     assert len(run.defined_tests()) >= 6
