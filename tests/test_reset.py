@@ -35,11 +35,12 @@ def unknown_outputs(result):
 def without_reset(folder, register):
     # Copy the controller and drop one register's reset value
     text = CONTROLLER.read_text()
-    branch = text.index("if (!rst_n) begin")
-    end = text.index("end else", branch)
     line = re.compile(rf"^\s*{register} <= [^;]+;\n", re.MULTILINE)
-    match = line.search(text, branch, end)
-    assert match, f"no reset value of {register} found in the reset branch"
+    match = None
+    for branch in re.finditer(r"if \(!rst_n\) begin", text):
+        end = text.index("end else", branch.end())
+        match = match or line.search(text, branch.end(), end)
+    assert match, f"no reset value of {register} found in a reset branch"
     path = folder / "majnull_ctrl.sv"
     path.write_text(f"// Deliberate test bug: {register} has no reset value\n"
                     + text[:match.start()] + text[match.end():])
