@@ -21,13 +21,13 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
-export SETUP_SLACK_MARGIN = 0.5
 
 # Keep the clock tree within the fanout limit of 8
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 # Repair timing once the tree is built, with the constraints read again
+# The flow unsets SDC_FILE before that step, so the path goes under a name of its own.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(PROJECT_ROOT)/flow/post_cts.tcl
 export MAJNULL_SDC = $(SDC_FILE)
@@ -36,5 +36,6 @@ export MAJNULL_SDC = $(SDC_FILE)
 export MAKE_TRACKS = $(PROJECT_ROOT)/flow/tracks.tcl
 export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
 
-# Fill without decap cells, which break the routing rules
+# Fill without decap cells
+# Fill is placed after detailed routing, which never checks it, and decap cells carry metal.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -53,6 +53,8 @@ module tb_reset;
     int unknown_count;
 
     // Check the controllers whose inputs are known at this moment
+    // The X-input controller is left out during reset, because its gain decode passes the
+    // X inputs straight to the outputs.
     task automatic check_all(input string phase, input bit in_reset);
         int count;
         known.check({"known inputs, ", phase}, count);
