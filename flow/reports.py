@@ -36,7 +36,8 @@ def route_violations(drc_report, metrics_file):
     if not isinstance(counted, int) or isinstance(counted, bool) or counted < 0:
         raise ReportError(f"{metrics_file} has no count {DRC_METRIC}")
     if listed != counted:
-        raise ReportError(f"{drc_report} lists {listed} violations, {metrics_file} counts {counted}")
+        raise ReportError(f"{drc_report} lists {listed} violations, "
+                          f"but {metrics_file} counts {counted}")
     return listed
 
 
@@ -102,7 +103,8 @@ def main(argv=None):
         return 1
 
     for corner, corner_setup, corner_hold in summaries:
-        print(f"flow: {corner} corner, setup slack {corner_setup:.4f} ns, hold slack {corner_hold:.4f} ns")
+        print(f"flow: {corner} corner, setup slack {corner_setup:.4f} ns, "
+              f"hold slack {corner_hold:.4f} ns")
     if args.cell_metrics:
         cells = cell_count(args.cell_metrics)
         print(f"flow: {cells if cells is not None else 'unknown number of'} standard cells routed")
