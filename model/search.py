@@ -4,8 +4,10 @@ STAGES = 7
 BITS = 3
 MID_CODE = 4
 SINGLE_STAGES = 3
-MAX_READS = 9
+MAX_READS = 5
 LEAD = 3
+TRACK_STEPS = 23
+TRACK_KEEP = 16
 SETTLE_CYCLES = 2
 STATES = 12
 WAIT_CYCLES = 48
@@ -26,16 +28,32 @@ def decide(read, single):
             return lead > 0, reads
 
 
+def track(read, codes, stage):
+    """The last stage's code stepped once a read towards the threshold, then its rounded mean.
+
+    Each read moves the code one step down on a high decision and one step up on a low one,
+    within 0 to 7. The mean of the last TRACK_KEEP codes, rounded half up, is kept.
+    """
+    kept = []
+    for step in range(TRACK_STEPS):
+        high = read(tuple(codes))
+        codes[stage] = max(codes[stage] - 1, 0) if high else min(codes[stage] + 1, 7)
+        if step >= TRACK_STEPS - TRACK_KEEP:
+            kept.append(codes[stage])
+    codes[stage] = (sum(kept) + TRACK_KEEP // 2) // TRACK_KEEP
+    return TRACK_STEPS * (SETTLE_CYCLES + 1)
+
+
 def search(read, stages=STAGES):
     """Codes for one gain state, and the clock cycles that the search took.
 
     read(codes) returns the centre comparator's decision, True when the chain output is above its
-    threshold. Every stage starts at the mid code; each bit, from the top, is kept unless the
-    output reads high with it set.
+    threshold. Every stage starts at the mid code. Each bit of every stage but the last, from the
+    top, is kept unless the output reads high with it set; the last stage is tracked.
     """
     codes = [MID_CODE] * stages
     cycles = 0
-    for stage in range(stages):
+    for stage in range(stages - 1):
         for bit in reversed(range(BITS)):
             clear, reads = decide(lambda: read(tuple(codes)), stage < SINGLE_STAGES)
             cycles += SETTLE_CYCLES + reads
@@ -43,6 +61,7 @@ def search(read, stages=STAGES):
                 codes[stage] &= ~(1 << bit)
             if bit:
                 codes[stage] |= 1 << (bit - 1)
+    cycles += track(read, codes, stages - 1)
     return tuple(codes), cycles
 
 

@@ -29,8 +29,10 @@ module majnull_ctrl (
     localparam int SettleCycles = 2;
     localparam int SingleStages = 3;
     localparam int LastStage = 6;
-    localparam int MaxReads = 9;
+    localparam int MaxReads = 5;
     localparam int Lead = 3;
+    localparam int TrackSteps = 23;
+    localparam int TrackKeep = 16;
     localparam int States = 12;
     localparam logic [3:0] LastState = 4'(States - 1);
     localparam logic [20:0] MidCodes = {7{3'b100}};
@@ -44,6 +46,8 @@ module majnull_ctrl (
     logic [3:0]        cal_state;
     logic              all_states;
     logic [21*States-1:0] codes;
+    logic [4:0]        track_count;
+    logic [6:0]        track_sum;
 
     logic [4:0]        trim_index;
     logic [7:0]        code_index;
@@ -53,6 +57,10 @@ module majnull_ctrl (
     logic              above;
     logic [3:0]        gain_state;
     logic [3:0]        selected;
+    logic [7:0]        last_base;
+    logic [2:0]        last_code;
+    logic [2:0]        last_step;
+    logic [6:0]        last_sum;
 
     // Tally this read
     assign trim_index = 5'(3 * stage) + 5'(bit_index);
@@ -60,8 +68,19 @@ module majnull_ctrl (
     assign reads_next = reads + 4'd1;
     assign lead_next = centre ? lead + 3'sd1 : lead - 3'sd1;
     assign above = lead_next > 3'sd0;
-    assign decide = (stage < 3'(SingleStages)) || (reads_next == 4'(MaxReads))
+    assign decide = (stage < 3'(SingleStages)) || (stage == 3'(LastStage))
+                    || (reads_next == 4'(MaxReads))
                     || (lead_next == 3'(Lead)) || (lead_next == -3'(Lead));
+
+    // Step the last stage's code towards its threshold, and sum the codes it settles on
+    // Its unit sits below the noise at the comparator, so the mean of the last TrackKeep codes,
+    // rounded, is kept rather than any single decision.
+    assign last_base = 8'(21 * cal_state) + 8'(3 * LastStage);
+    assign last_code = codes[last_base +: 3];
+    assign last_step = centre ? ((last_code == 3'd0) ? 3'd0 : last_code - 3'd1)
+                              : ((last_code == 3'd7) ? 3'd7 : last_code + 3'd1);
+    assign last_sum = (track_count >= 5'(TrackSteps - TrackKeep)) ? track_sum + 7'(last_step)
+                                                                  : track_sum;
 
     // Sequence the search
     always_ff @(posedge clk or negedge rst_n) begin
@@ -75,6 +94,8 @@ module majnull_ctrl (
             cal_state <= '0;
             all_states <= 1'b0;
             codes <= {States{MidCodes}};
+            track_count <= '0;
+            track_sum <= '0;
             cal_busy <= 1'b0;
             cal_done <= 1'b0;
         end else if (!cal_busy && !cal_done) begin
@@ -93,6 +114,25 @@ module majnull_ctrl (
             end else if (!decide) begin
                 reads <= reads_next;
                 lead <= lead_next;
+            end else if (stage == 3'(LastStage)) begin
+                settle_count <= 2'(SettleCycles);
+                if (track_count != 5'(TrackSteps - 1)) begin
+                    codes[last_base +: 3] <= last_step;
+                    track_sum <= last_sum;
+                    track_count <= track_count + 5'd1;
+                end else begin
+                    // Keep the rounded mean and move on
+                    codes[last_base +: 3] <= 3'((last_sum + 7'(TrackKeep / 2)) >> $clog2(TrackKeep));
+                    track_sum <= '0;
+                    track_count <= '0;
+                    if (all_states && cal_state != LastState) begin
+                        stage <= '0;
+                        cal_state <= cal_state + 4'd1;
+                    end else begin
+                        cal_busy <= 1'b0;
+                        cal_done <= 1'b1;
+                    end
+                end
             end else begin
                 // Clear the bit on an output above zero, then set the next one
                 if (above)
@@ -106,17 +146,9 @@ module majnull_ctrl (
 
                 if (bit_index != 2'd0) begin
                     bit_index <= bit_index - 2'd1;
-                end else if (stage != 3'(LastStage)) begin
+                end else begin
                     bit_index <= 2'd2;
                     stage <= stage + 3'd1;
-                end else if (all_states && cal_state != LastState) begin
-                    // Move on to the next gain state, whose codes still sit at mid code
-                    bit_index <= 2'd2;
-                    stage <= '0;
-                    cal_state <= cal_state + 4'd1;
-                end else begin
-                    cal_busy <= 1'b0;
-                    cal_done <= 1'b1;
                 end
             end
         end

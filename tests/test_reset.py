@@ -51,11 +51,11 @@ def test_controller_resets(tmp_path):
     assert unknown_outputs(run_reset(tmp_path)) == 0
 
 
-@pytest.mark.parametrize("register", ["cal_done", "trim"])
-def test_catches_register_without_reset(tmp_path, register):
+@pytest.mark.parametrize("register,output", [("cal_done", "cal_done"), ("codes", "trim")])
+def test_catches_register_without_reset(tmp_path, register, output):
     result = run_reset(tmp_path, without_reset(tmp_path, register))
     assert unknown_outputs(result) > 0
-    assert re.search(rf"unknown:.*\b{register}\b", result.stdout)
+    assert re.search(rf"unknown:.*\b{output}\b", result.stdout)
 
 
 def test_compile_error_fails(tmp_path):

@@ -58,8 +58,8 @@ def test_controller_bench(tmp_path):
     assert unknown == 0
     assert failures == 0
     assert "alternating decisions: 159 cycles" in output
-    assert output.count(": 87 cycles,") == 4
-    assert "all states -21.40 mV: 1044 cycles" in output
+    assert output.count(": 141 cycles,") == 4
+    assert "all states -21.40 mV: 1692 cycles" in output
 
 
 def test_bench_catches_early_read(tmp_path):

@@ -33,7 +33,7 @@ def bit(handle):
 
 
 def last_step(channel, state):
-    """Step of one code unit at the last stage's output, the noiseless search's residual span."""
+    """Step of one code unit at the last stage's output, the noiseless search's residual bound."""
     stage = channel.stages[-1]
     return stage.steps[int(high_gain(state)[-1])][0]
 
@@ -197,9 +197,9 @@ async def check_noiseless_states(harness, states, name):
             harness.fail(f"{name}: gain bits of state {state} are {highs}")
         if codes != expected:
             harness.fail(f"{name}: state {state} codes {codes}, model {expected}")
-        if not -step < residual <= 0:
+        if not abs(residual) <= step:
             harness.fail(f"{name}: state {state} residual {residual:.3f} mV outside "
-                         f"(-{step:.3f}, 0] mV")
+                         f"+/-{step:.3f} mV")
 
 
 @cocotb.test()

@@ -7,7 +7,7 @@ module tb_majnull_ctrl;
     localparam real Period = 250.0;
     localparam int WaitCycles = 48;
     localparam int CycleLimit = 160;
-    localparam int NoiselessCycles = 87;
+    localparam int NoiselessCycles = 141;
     localparam int WorstCycles = 159;
     localparam int EdgeLimit = 400;
     localparam logic [20:0] MidCodes = {7{3'b100}};
@@ -50,15 +50,29 @@ module tb_majnull_ctrl;
     endfunction
 
     // Search without noise for reference
+    // Successive approximation on the first six stages, then the last one tracked and averaged.
     function automatic logic [20:0] reference_codes();
         logic [20:0] codes;
+        int code, sum;
         codes = MidCodes;
-        for (int k = 0; k < 7; k++)
+        for (int k = 0; k < 6; k++)
             for (int b = 2; b >= 0; b--) begin
                 codes[3*k + b] = 1'b1;
                 if (chain_mv(codes) > 0.0)
                     codes[3*k + b] = 1'b0;
             end
+        code = 4;
+        sum = 0;
+        for (int step = 0; step < 23; step++) begin
+            codes[20:18] = 3'(code);
+            if (chain_mv(codes) > 0.0)
+                code = (code == 0) ? 0 : code - 1;
+            else
+                code = (code == 7) ? 7 : code + 1;
+            if (step >= 7)
+                sum += code;
+        end
+        codes[20:18] = 3'((sum + 8) / 16);
         return codes;
     endfunction
 
