@@ -97,28 +97,6 @@ def unique(values, names):
     return {name: found[name.lower()] for name in names}
 
 
-def split_ops(values, count, names):
-    """Node voltages of each operating point, marked by `op = k` lines, as {name: array}."""
-    ops = []
-    current = None
-    for name, value in values:
-        if name == "op":
-            if int(value) != len(ops):
-                raise BlockError(f"operating point {int(value)} out of order")
-            current = []
-            ops.append(current)
-        elif current is not None:
-            current.append((name, value))
-    if len(ops) != count:
-        raise BlockError(f"{len(ops)} operating points printed, expected {count}")
-    table = {name: np.empty(count) for name in names}
-    for index, pairs in enumerate(ops):
-        found = unique(pairs, [f"v({name})" for name in names])
-        for name in names:
-            table[name][index] = found[f"v({name})"]
-    return table
-
-
 # Fitting
 
 def trim(steps, code):
