@@ -34,17 +34,18 @@ def bits(code):
 class Stage:
     """One amplifier stage with its trim.
 
-    v_out = A (v_in + v_os) + sum_i s_i (b_i - 1/2), where A and the bit steps s_i (output volts
-    for bit i going from 0 to 1) are taken at the stage's high or low gain.
+    v_out = A (v_in + v_os) + sum_i s_i (b_i - 1/2), where A, the input-referred offset v_os and
+    the bit steps s_i (output volts for bit i going from 0 to 1) are taken at the stage's high or
+    low gain.
     """
     gain: tuple          # (low, high), V/V
-    offset: float        # input-referred, V
+    offset: tuple        # (low, high), input-referred, V
     steps: tuple         # ((s0, s1, s2) at low gain, (s0, s1, s2) at high gain), V
 
     def output(self, v_in, code, high):
         steps = self.steps[int(high)]
         trim = sum(step * (bit - 0.5) for step, bit in zip(steps, bits(code)))
-        return self.gain[int(high)] * (v_in + self.offset) + trim
+        return self.gain[int(high)] * (v_in + self.offset[int(high)]) + trim
 
 
 @dataclass

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from model.chain import STAGES, STATES, Channel, Stage
-from model.search import search
+from model.search import MID_CODE, search
 
 DRAWS = 200
 PERCENTILE = 99
@@ -29,14 +29,17 @@ class Spread:
 
 @dataclass
 class StageSpread:
+    """Spreads of one stage; the offsets at both gains come from one draw of the input pair."""
     gain: tuple          # (low, high) Spread
-    offset: Spread       # input-referred, V
+    offset: tuple        # (low, high) Spread, input-referred, V
     steps: tuple         # ((s0, s1, s2) low, (s0, s1, s2) high) Spread, V
 
     def draw(self, rng):
         gain = tuple(spread.draw(rng) for spread in self.gain)
+        pair = rng.standard_normal()
+        offset = tuple(spread.mean + spread.sigma * pair for spread in self.offset)
         steps = tuple(tuple(spread.draw(rng) for spread in level) for level in self.steps)
-        return Stage(gain=gain, offset=self.offset.draw(rng), steps=steps)
+        return Stage(gain=gain, offset=offset, steps=steps)
 
 
 @dataclass
@@ -62,18 +65,31 @@ def calibrate(channel, state, rng):
     return codes, cycles, channel.residual(codes, state)
 
 
+@dataclass
+class Draws:
+    """Each draw and state: residual at the comparator, search cycles, chain gain, and the
+    residual at the mid codes before any trim. Voltages in V."""
+    residual: np.ndarray
+    cycles: np.ndarray
+    gain: np.ndarray
+    untrimmed: np.ndarray
+
+
 def residuals(population, draws=DRAWS, seed=1):
-    """Residual at the comparator for every draw and state, in V, and the search cycles."""
+    """Calibrate every state of each mismatch draw with noise."""
     if len(population.stages) != STAGES or len(population.noise) != STATES:
         raise ValueError("the population needs seven stages and noise for twelve states")
     rng = np.random.default_rng(seed)
-    values = np.zeros((draws, STATES))
-    cycles = np.zeros((draws, STATES), dtype=int)
+    result = Draws(*(np.zeros((draws, STATES)) for _ in range(4)))
+    mid = [MID_CODE] * STAGES
     for draw in range(draws):
         channel = population.draw(rng)
         for state in range(STATES):
-            _, cycles[draw, state], values[draw, state] = calibrate(channel, state, rng)
-    return values, cycles
+            _, result.cycles[draw, state], result.residual[draw, state] = \
+                calibrate(channel, state, rng)
+            result.gain[draw, state] = channel.gain(state)
+            result.untrimmed[draw, state] = channel.residual(mid, state)
+    return result
 
 
 def worst_percentile(values, percentile=PERCENTILE):

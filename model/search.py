@@ -3,11 +3,12 @@
 STAGES = 7
 BITS = 3
 MID_CODE = 4
-SINGLE_STAGES = 3
+SINGLE_STAGES = 4
 MAX_READS = 5
 LEAD = 3
-TRACK_STEPS = 23
-TRACK_KEEP = 16
+TRACK_STEPS = 40
+TRACK_KEEP = 32
+TRACK_SETTLE_CYCLES = 1
 SETTLE_CYCLES = 2
 STATES = 12
 WAIT_CYCLES = 48
@@ -32,7 +33,8 @@ def track(read, codes, stage):
     """The last stage's code stepped once a read towards the threshold, then its rounded mean.
 
     Each read moves the code one step down on a high decision and one step up on a low one,
-    within 0 to 7. The mean of the last TRACK_KEEP codes, rounded half up, is kept.
+    within 0 to 7. The mean of the last TRACK_KEEP codes, rounded half up, is kept. The first read
+    waits the full settling after the stage before; the others wait one cycle.
     """
     kept = []
     for step in range(TRACK_STEPS):
@@ -41,7 +43,7 @@ def track(read, codes, stage):
         if step >= TRACK_STEPS - TRACK_KEEP:
             kept.append(codes[stage])
     codes[stage] = (sum(kept) + TRACK_KEEP // 2) // TRACK_KEEP
-    return TRACK_STEPS * (SETTLE_CYCLES + 1)
+    return SETTLE_CYCLES + 1 + (TRACK_STEPS - 1) * (TRACK_SETTLE_CYCLES + 1)
 
 
 def search(read, stages=STAGES):

@@ -9,7 +9,7 @@ def channel_at_state(gains, offsets, steps, comparator_offset, state=HIGHEST_STA
     """A noiseless channel whose stages hold one gain and one set of bit steps, those of state."""
     if not len(gains) == len(offsets) == len(steps) == STAGES:
         raise ValueError("seven gains, offsets and sets of bit steps are needed")
-    stages = [Stage(gain=(gain, gain), offset=offset, steps=(tuple(bits), tuple(bits)))
+    stages = [Stage(gain=(gain, gain), offset=(offset, offset), steps=(tuple(bits), tuple(bits)))
               for gain, offset, bits in zip(gains, offsets, steps)]
     return Channel(stages=stages, comparator_offset=comparator_offset, noise=[0.0] * 12)
 

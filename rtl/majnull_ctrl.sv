@@ -27,12 +27,13 @@ module majnull_ctrl (
     localparam int WaitCycles = 48;
     localparam int WaitWidth = $clog2(WaitCycles);
     localparam int SettleCycles = 2;
-    localparam int SingleStages = 3;
+    localparam int SingleStages = 4;
     localparam int LastStage = 6;
     localparam int MaxReads = 5;
     localparam int Lead = 3;
-    localparam int TrackSteps = 23;
-    localparam int TrackKeep = 16;
+    localparam int TrackSteps = 40;
+    localparam int TrackKeep = 32;
+    localparam int TrackSettleCycles = 1;
     localparam int States = 12;
     localparam logic [3:0] LastState = 4'(States - 1);
     localparam logic [20:0] MidCodes = {7{3'b100}};
@@ -46,8 +47,8 @@ module majnull_ctrl (
     logic [3:0]        cal_state;
     logic              all_states;
     logic [21*States-1:0] codes;
-    logic [4:0]        track_count;
-    logic [6:0]        track_sum;
+    logic [5:0]        track_count;
+    logic [7:0]        track_sum;
 
     logic [4:0]        trim_index;
     logic [7:0]        code_index;
@@ -60,7 +61,7 @@ module majnull_ctrl (
     logic [7:0]        last_base;
     logic [2:0]        last_code;
     logic [2:0]        last_step;
-    logic [6:0]        last_sum;
+    logic [7:0]        last_sum;
 
     // Tally this read
     assign trim_index = 5'(3 * stage) + 5'(bit_index);
@@ -74,12 +75,13 @@ module majnull_ctrl (
 
     // Step the last stage's code towards its threshold, and sum the codes it settles on
     // Its unit sits below the noise at the comparator, so the mean of the last TrackKeep codes,
-    // rounded, is kept rather than any single decision.
+    // rounded, is kept rather than any single decision. Only this stage moves, and it settles
+    // within a cycle, so each step reads the decision latched at the edge after it.
     assign last_base = 8'(21 * cal_state) + 8'(3 * LastStage);
     assign last_code = codes[last_base +: 3];
     assign last_step = centre ? ((last_code == 3'd0) ? 3'd0 : last_code - 3'd1)
                               : ((last_code == 3'd7) ? 3'd7 : last_code + 3'd1);
-    assign last_sum = (track_count >= 5'(TrackSteps - TrackKeep)) ? track_sum + 7'(last_step)
+    assign last_sum = (track_count >= 6'(TrackSteps - TrackKeep)) ? track_sum + 8'(last_step)
                                                                   : track_sum;
 
     // Sequence the search
@@ -115,14 +117,15 @@ module majnull_ctrl (
                 reads <= reads_next;
                 lead <= lead_next;
             end else if (stage == 3'(LastStage)) begin
-                settle_count <= 2'(SettleCycles);
-                if (track_count != 5'(TrackSteps - 1)) begin
+                if (track_count != 6'(TrackSteps - 1)) begin
+                    settle_count <= 2'(TrackSettleCycles);
                     codes[last_base +: 3] <= last_step;
                     track_sum <= last_sum;
-                    track_count <= track_count + 5'd1;
+                    track_count <= track_count + 6'd1;
                 end else begin
                     // Keep the rounded mean and move on
-                    codes[last_base +: 3] <= 3'((last_sum + 7'(TrackKeep / 2)) >> $clog2(TrackKeep));
+                    settle_count <= 2'(SettleCycles);
+                    codes[last_base +: 3] <= 3'((last_sum + 8'(TrackKeep / 2)) >> $clog2(TrackKeep));
                     track_sum <= '0;
                     track_count <= '0;
                     if (all_states && cal_state != LastState) begin

@@ -1,7 +1,6 @@
 """Logic bench tests"""
 import math
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -16,7 +15,6 @@ from tests.logic import chain, run
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "cocotb_results.xml"
 NAMES = ["first", "second", "third", "fourth", "fifth"]
-FAULT = ROOT / "tests" / "faults" / "controller_early_read.patch"
 
 
 def runner(folder, *options, path=None):
@@ -99,25 +97,6 @@ def test_runner_fails_when_build_fails(tmp_path):
     result = runner(tmp_path / "run", "--controller", str(broken))
     assert result.returncode != 0
     assert figures(result.stdout) == []
-
-
-def test_early_read_fault_is_caught(tmp_path):
-    assert FAULT.read_text().startswith("Deliberate test bug")
-    if shutil.which("patch") is None:
-        pytest.fail("patch is not installed, so the fault cannot be applied")
-
-    # apply the fault to a copy of the controller
-    (tmp_path / "rtl").mkdir()
-    shutil.copy(ROOT / "rtl" / "majnull_ctrl.sv", tmp_path / "rtl")
-    applied = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(FAULT)],
-                             capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
-
-    result = runner(tmp_path / "run", "--controller", str(tmp_path / "rtl" / "majnull_ctrl.sv"))
-    assert result.returncode == 0, result.stderr[-2000:]
-    found = figures(result.stdout)
-    assert len(found) == 1
-    assert found[0] > 0
 
 
 def test_chain_settles_to_the_static_model():

@@ -24,7 +24,7 @@ def load(path=CASE):
                                        case["offset_mv"]):
         steps_high = tuple(step * 1e-3 * (1 << bit) for bit in range(BITS))
         steps_low = tuple(value * low / high for value in steps_high)
-        stages.append(Stage((low, high), offset * 1e-3, (steps_low, steps_high)))
+        stages.append(Stage((low, high), (offset * 1e-3, offset * 1e-3), (steps_low, steps_high)))
     channel = Channel(stages, case["comparator_offset_mv"] * 1e-3, [0.0] * STATES)
 
     # scale the noise by each state's chain gain

@@ -7,7 +7,7 @@ module tb_majnull_ctrl;
     localparam real Period = 250.0;
     localparam int WaitCycles = 48;
     localparam int CycleLimit = 160;
-    localparam int NoiselessCycles = 141;
+    localparam int NoiselessCycles = 147;
     localparam int WorstCycles = 159;
     localparam int EdgeLimit = 400;
     localparam logic [20:0] MidCodes = {7{3'b100}};
@@ -63,16 +63,16 @@ module tb_majnull_ctrl;
             end
         code = 4;
         sum = 0;
-        for (int step = 0; step < 23; step++) begin
+        for (int step = 0; step < 40; step++) begin
             codes[20:18] = 3'(code);
             if (chain_mv(codes) > 0.0)
                 code = (code == 0) ? 0 : code - 1;
             else
                 code = (code == 7) ? 7 : code + 1;
-            if (step >= 7)
+            if (step >= 8)
                 sum += code;
         end
-        codes[20:18] = 3'((sum + 8) / 16);
+        codes[20:18] = 3'((sum + 16) / 32);
         return codes;
     endfunction
 
