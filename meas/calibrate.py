@@ -1,8 +1,13 @@
 """Calibration figures from the calibrate bench's record"""
+import os
+
 import numpy as np
 
 from meas import signals, wrdata
 from meas.wrdata import MeasureError
+from model import blocks
+from model import chain as model_chain
+from model import seed as model_seed
 
 CLOCK_PERIOD = 250e-9
 STAGES = 7
@@ -11,6 +16,10 @@ SETTLE_CYCLES = 2
 # the bench's photocurrent ramp, up then down, timed from CAL_DONE
 RAMP_DELAY = 2e-6
 RAMP_TIME = 7.5e-6
+RAMP_MARGIN = 0.5e-6
+
+# instances of each stage simulated for the model's bit steps
+BLOCK_INSTANCES = 4
 STAGE_NODES = [("xmajnull.xchain.xcore.midp", "xmajnull.xchain.xcore.midn")] + [
     (f"xmajnull.xchain.s{stage}p", f"xmajnull.xchain.s{stage}n") for stage in range(1, 6)
 ] + [("xmajnull.outp", "xmajnull.outn")]
@@ -60,22 +69,22 @@ def stage_codes(columns, at_index, high, settled_only=True):
     return codes
 
 
-def settled_probes(time, codes, clock_edges, window):
-    """Times 5 ns before each clock edge in the window whose code has held for the settling cycles."""
+def settled_probes(time, codes, clock_edges, window, settle=SETTLE_CYCLES):
+    """Times 5 ns before each clock edge in the window whose code has held for settle cycles."""
     start, end = window
     edges = clock_edges[(clock_edges > start) & (clock_edges < end)]
     if edges.size == 0:
         raise MeasureError("no clock edge in the stage's window")
     probe = edges - 5e-9
     code_at = np.interp(probe, time, codes)
-    change = np.interp(probe - SETTLE_CYCLES * CLOCK_PERIOD, time, codes)
+    change = np.interp(probe - settle * CLOCK_PERIOD, time, codes)
     settled = np.abs(code_at - change) < 0.5
     return probe[settled], np.rint(code_at[settled]).astype(int)
 
 
-def trim_step(time, output, codes, clock_edges, window):
+def trim_step(time, output, codes, clock_edges, window, settle=SETTLE_CYCLES):
     """Least-squares slope of a stage's settled output against its own code, in V per code."""
-    probe, code = settled_probes(time, codes, clock_edges, window)
+    probe, code = settled_probes(time, codes, clock_edges, window, settle)
     if np.unique(code).size < 2:
         raise MeasureError("a stage's window holds fewer than two settled codes")
     slope, _ = np.polyfit(code, signals.sample(time, output, probe), 1)
@@ -105,9 +114,10 @@ def trim_level(steps, code):
     return sum(step * (((code >> bit) & 1) - 0.5) for bit, step in enumerate(steps))
 
 
-def stage_offset(time, output, previous, codes, clock_edges, window, gain, steps):
+def stage_offset(time, output, previous, codes, clock_edges, window, gain, steps,
+                 settle=SETTLE_CYCLES):
     """Input-referred offset of a stage, from its settled output at each code of its search."""
-    probe, code = settled_probes(time, codes, clock_edges, window)
+    probe, code = settled_probes(time, codes, clock_edges, window, settle)
     if probe.size == 0:
         raise MeasureError("a stage's window holds no settled code")
     present = signals.sample(time, output, probe)
@@ -166,20 +176,24 @@ def main():
         wrdata.emit(f"code{stage}", int(code))
 
     # trim step of each stage during its own search
+    # The last stage is tracked a step every two cycles, and settles within one.
     edges = signals.crossings(time, columns["clk"], high / 2, rising=True)
     codes = stage_codes(columns, slice(None), high, settled_only=False)
     busy_start = signals.first_crossing(time, columns["xmajnull.cal_busy"], high / 2)
-    for stage, (positive, negative) in enumerate(STAGE_NODES):
+    outputs = [columns[positive] - columns[negative] for positive, negative in STAGE_NODES]
+    windows, settles, steps = [], [], []
+    for stage in range(STAGES):
         changes = time[np.nonzero(np.diff(codes[stage]))[0] + 1]
         changes = changes[changes >= busy_start - CLOCK_PERIOD]
         if changes.size == 0:
             raise MeasureError(f"stage {stage} code never changed during calibration")
         # end the window at CAL_DONE, where the input switches from REF to IN
-        window = (changes[0] - CLOCK_PERIOD,
-                  min(changes[-1] + (SETTLE_CYCLES + 1.5) * CLOCK_PERIOD, done_time))
-        output = columns[positive] - columns[negative]
-        step = trim_step(time, output, codes[stage], edges, window)
-        wrdata.emit("trim_step_mv", step * 1e3)
+        windows.append((changes[0] - CLOCK_PERIOD,
+                        min(changes[-1] + (SETTLE_CYCLES + 1.5) * CLOCK_PERIOD, done_time)))
+        settles.append(1 if stage == STAGES - 1 else SETTLE_CYCLES)
+        steps.append(trim_step(time, outputs[stage], codes[stage], edges, windows[stage],
+                               settles[stage]))
+        wrdata.emit("trim_step_mv", steps[stage] * 1e3)
 
     # read the flip on both ramps; their mean cancels the read's step and the comparator's memory
     read = (time, columns["d1"], columns["in"], columns["xmajnull.xchain.ref"], edges, high)
@@ -190,6 +204,57 @@ def main():
     wrdata.emit("residual_falling_uv", falling * 1e6)
     wrdata.emit("residual_signed_uv", offset * 1e6)
     wrdata.emit("residual_uv", abs(offset) * 1e6)
+
+    # the model at this seed: bit steps from the blocks, the rest from this record
+    nodes = [("xmajnull.xchain.ref", "xmajnull.xchain.ref")] + list(STAGE_NODES[:-1])
+    at_end = np.searchsorted(time, done_time - CLOCK_PERIOD)
+    common = {name: 0.5 * (columns[positive][at_end] + columns[negative][at_end])
+              for name, (positive, negative) in zip(model_chain.NAMES, nodes)}
+    bits = block_steps(folder, common, float(columns["in"][at_end]))
+    gains = ramp_gains(time, outputs, columns["in"] - columns["xmajnull.xchain.ref"], edges,
+                       (ramp_start + RAMP_MARGIN, ramp_end - RAMP_MARGIN))
+    offsets = []
+    for stage in range(STAGES):
+        previous = outputs[stage - 1] if stage else np.zeros_like(time)
+        offsets.append(stage_offset(time, outputs[stage], previous, codes[stage], edges,
+                                    windows[stage], gains[stage], bits[stage], settles[stage]))
+    flips = [flip_edge(time, columns["d1"], edges, high, ramp_start, ramp_peak, rising=True),
+             flip_edge(time, columns["d1"], edges, high, ramp_peak, ramp_end, rising=False)]
+    comparator = -float(np.mean(signals.sample(time, outputs[-1], flips)))
+    channel = model_seed.channel_at_state(gains, offsets, bits, comparator)
+    model_codes, _, model_offset = model_seed.calibrate(channel)
+
+    for stage in range(STAGES):
+        wrdata.emit("stage_gain", gains[stage])
+        wrdata.emit("model_trim_step_mv", code_step(bits[stage]) * 1e3)
+    for stage, code in enumerate(model_codes):
+        wrdata.emit(f"model_code{stage}", int(code))
+    wrdata.emit("comparator_offset_mv", comparator * 1e3)
+    wrdata.emit("model_residual_uv", model_offset * 1e6)
+    wrdata.emit("model_error_uv", abs(model_offset - offset) * 1e6)
+    wrdata.emit("trim_step_error_pct", max(abs(code_step(bit) / step - 1) * 100
+                                           for bit, step in zip(bits, steps)))
+
+
+def code_step(bits):
+    """Least-squares step per code of a trim whose bits step by bits[i]: sum 2^i s_i / 21."""
+    return sum(step * (1 << bit) for bit, step in enumerate(bits)) / 21
+
+
+def block_steps(folder, common, sink):
+    """Mean bit steps at high gain of each stage, from a few instances at this corner and seed."""
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not (header and netlist and vdd):
+        raise MeasureError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set")
+    try:
+        blocks.spice_init(folder)
+        stages = blocks.stage_parameters(folder, header, netlist, common, sink, float(vdd),
+                                         BLOCK_INSTANCES)
+    except blocks.BlockError as error:
+        raise MeasureError(f"block simulation: {error}") from None
+    return [np.mean(np.array(stages[name]["steps_v"]["high"]), axis=0)
+            for name in model_chain.NAMES]
 
 
 if __name__ == "__main__":

@@ -42,7 +42,7 @@ NOISE_BAND = (1e3, 100e6)
 
 # successive approximation of each comparator's threshold
 FIRST_STEP = 16e-3
-DECISIONS = 10
+DECISIONS = 7
 CLOCK_PERIOD = 250e-9
 CLOCK_START = 250e-9
 WINDOW = (150e-9, 155e-9, 195e-9, 200e-9)
@@ -296,7 +296,7 @@ def chain_deck(root, header, netlist, vddd):
         lines += [f"alter vg{stage + 1} dc = {vddd if on else 0:g}"
                   for stage, on in enumerate(gain_bits(state))]
         lines += [
-            f"noise v(outp,outn) ipd dec 20 {low:g} {high:g}",
+            f"noise v(outp,outn) ipd dec 10 {low:g} {high:g}",
             f"let noise_state_{state} = onoise_total",
             f"print noise_state_{state}",
             "destroy all",
@@ -311,12 +311,12 @@ def gain_bits(state):
     return [stage < sixes for stage in range(5)] + [bool(state & 1)]
 
 
-def stage_nodes():
+def stage_nodes(instances=INSTANCES):
     """Differential output nodes per stage and instance, as (positive, negative) names."""
     nodes = {}
     for stage in STAGES:
         nodes[stage] = []
-        for index in range(1, INSTANCES + 1):
+        for index in range(1, instances + 1):
             if stage == "lna":
                 nodes[stage].append((f"xcore{index}.midp", f"xcore{index}.midn"))
             else:
@@ -341,8 +341,9 @@ def stage_ops():
     return ops
 
 
-def stage_deck(header, netlist, common, sink_voltage, vdd, group, table_name):
-    """30 instances of the stages of one group, each input at its chain common mode, one DC sweep.
+def stage_deck(header, netlist, common, sink_voltage, vdd, group, table_name,
+               instances=INSTANCES):
+    """Instances of the stages of one group, each input at its chain common mode, one DC sweep.
 
     group is "core" (LNA and PGA1) or "outer" (PGA2 to PGA6).
     """
@@ -350,7 +351,7 @@ def stage_deck(header, netlist, common, sink_voltage, vdd, group, table_name):
     driven = ["lna"] if group == "core" else list(OUTER_STAGES)
     stages = ["lna", "pga1"] if group == "core" else list(OUTER_STAGES)
     lines = [
-        "majnull model: 30 instances of each stage at their chain common modes",
+        f"majnull model: {instances} instances of each stage at their chain common modes",
         f".include {header}",
         f".include {netlist}",
         "",
@@ -381,17 +382,17 @@ def stage_deck(header, netlist, common, sink_voltage, vdd, group, table_name):
     pga_trim = " ".join(f"pga_{name}" for name in ("x1", "x1b", "x2", "x2b", "x3", "x3b"))
     if group == "core":
         lines += ["* LNA and PGA1 in the core"]
-        for index in range(1, INSTANCES + 1):
+        for index in range(1, instances + 1):
             lines.append(f"xcore{index} in_lnap in_lnan pga1_{index}p pga1_{index}n vtail gain "
                          f"{lna_trim} {pga_trim} vdda vssa core")
     for stage, (cell, unit) in OUTER_STAGES.items():
         if group == "core":
             break
         lines += ["", f"* {stage.upper()}, {cell} with {unit} trim units"]
-        for index in range(1, INSTANCES + 1):
+        for index in range(1, instances + 1):
             lines.append(f"x{stage}_{index} in_{stage}p in_{stage}n {stage}_{index}p "
                          f"{stage}_{index}n vtail gain {pga_trim} vdda vssa {cell} lunit={unit}")
-    nodes = stage_nodes()
+    nodes = stage_nodes(instances)
     probes = [f"v(in_{stage}{side})" for stage in driven for side in "pn"]
     probes += [f"v({net})" for stage in stages for pair in nodes[stage] for net in pair]
     lines += [
@@ -587,12 +588,12 @@ def differential(columns, pair):
     return columns[pair[0]] - columns[pair[1]]
 
 
-def fit_group(columns, stages):
+def fit_group(columns, stages, instances=INSTANCES):
     """Per-instance parameters of the stages in one stage table."""
     ops = stage_ops()
     if len(columns["v-sweep"]) != len(ops):
         raise BlockError(f"{len(columns['v-sweep'])} sweep points, expected {len(ops)}")
-    nodes = stage_nodes()
+    nodes = stage_nodes(instances)
     high = [index for index, op in enumerate(ops) if op[0] == "high"][:5]
     low = [index for index, op in enumerate(ops) if op[0] == "low"]
     lna_bits = [index for index, op in enumerate(ops) if op[2] != MID_CODE]
@@ -600,8 +601,8 @@ def fit_group(columns, stages):
     for stage in stages:
         count = len(nodes[stage])
         absent = [net for pair in nodes[stage] for net in pair if net not in columns]
-        if count != INSTANCES or absent:
-            raise BlockError(f"{stage}: {count - len(absent) // 2} of {INSTANCES} instances "
+        if count != instances or absent:
+            raise BlockError(f"{stage}: {count - len(absent) // 2} of {instances} instances "
                              "in the table")
         outputs = np.array([differential(columns, pair) for pair in nodes[stage]]).T
         if stage == "lna":
@@ -647,6 +648,19 @@ def comparator_thresholds(columns):
     return np.array(thresholds)
 
 
+def stage_parameters(folder, header, netlist, common, sink, vdd, instances=INSTANCES):
+    """Gain, offset and bit steps of every instance of every stage, from two DC sweeps."""
+    stages = {}
+    for group in ("core", "outer"):
+        table_name = f"{group}.txt"
+        simulate(folder, group, stage_deck(header, netlist, common, sink, vdd, group, table_name,
+                                           instances))
+        columns = wrdata.read(folder / table_name)
+        stages.update(fit_group(columns, ["lna", "pga1"] if group == "core"
+                                else list(OUTER_STAGES), instances))
+    return stages
+
+
 def environment():
     names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDDD",
              "SIGNOFF_CORNER", "SIGNOFF_SEED"]
@@ -688,14 +702,7 @@ def measure():
     output_cm = mode("outp", "outn")
     sink = voltage["in"]
 
-    # stages
-    stages = {}
-    for group in ("core", "outer"):
-        table_name = f"{group}.txt"
-        simulate(folder, group, stage_deck(header, netlist, common, sink, vdd, group, table_name))
-        columns = wrdata.read(folder / table_name)
-        stages.update(fit_group(columns, ["lna", "pga1"] if group == "core"
-                                else list(OUTER_STAGES)))
+    stages = stage_parameters(folder, header, netlist, common, sink, vdd)
     for index, stage in enumerate(STAGES):
         stages[stage]["input_common_mode_v"] = common[stage]
         taus = {"high": 1 / (2 * math.pi * chain[f"pole_high_{index}"])}

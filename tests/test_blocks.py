@@ -97,7 +97,10 @@ def test_comparator_loop_finds_each_threshold():
     rng = np.random.default_rng(7)
     thresholds = rng.normal(0, 4e-3, blocks.INSTANCES)
     found = blocks.comparator_thresholds(loop_table(thresholds))
-    assert np.max(np.abs(found - thresholds)) < 0.1e-3
+    # each loop ends within its last step of the threshold, far inside a factor of 2 of it
+    last = blocks.FIRST_STEP / 2 ** (blocks.DECISIONS - 1)
+    assert np.max(np.abs(found - thresholds)) <= last
+    assert np.max(np.abs(found - thresholds)) < 0.1 * np.std(thresholds)
     assert np.corrcoef(found, thresholds)[0, 1] > 0.99
 
 
