@@ -1,5 +1,6 @@
 """Calibration figures from the calibrate bench's record"""
 import os
+from pathlib import Path
 
 import numpy as np
 
@@ -241,12 +242,33 @@ def code_step(bits):
     return sum(step * (1 << bit) for bit, step in enumerate(bits)) / 21
 
 
+def deck_header(folder, netlist):
+    """The corner's model, seed and parameter lines, as signoff put them above the deck's cells.
+
+    A deck's post gets SIGNOFF_HEADER, but the file is written only for command benches, so the
+    lines are taken from the run's own deck when it is absent.
+    """
+    header = os.environ.get("SIGNOFF_HEADER")
+    if header and Path(header).is_file():
+        return header
+    deck = folder / "run.sp"
+    if not deck.is_file():
+        raise MeasureError(f"{deck}: no such deck, and no header file")
+    lines = deck.read_text().splitlines()
+    include = f".include {Path(netlist).name}"
+    if include not in lines:
+        raise MeasureError(f"{deck}: no line '{include}' below the header")
+    path = folder / "block_header.spice"
+    path.write_text("\n".join(lines[1:lines.index(include)]) + "\n")
+    return str(path)
+
+
 def block_steps(folder, common, sink):
     """Mean bit steps at high gain of each stage, from a few instances at this corner and seed."""
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not (header and netlist and vdd):
-        raise MeasureError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set")
+    netlist, vdd = os.environ.get("SIGNOFF_NETLIST"), os.environ.get("SIGNOFF_VDD")
+    if not (netlist and vdd):
+        raise MeasureError("SIGNOFF_NETLIST and SIGNOFF_VDD must be set")
+    header = deck_header(folder, netlist)
     try:
         blocks.spice_init(folder)
         stages = blocks.stage_parameters(folder, header, netlist, common, sink, float(vdd),
