@@ -196,3 +196,20 @@ def test_stage_offset_known_answer(offset):
     # the wrong sign of gain must give another answer
     assert calibrate.stage_offset(time, output, previous, codes, edges, (0, 4e-6), -2.0,
                                   steps) != pytest.approx(offset, abs=1e-4)
+
+
+def test_deck_header_from_the_run_deck(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    (tmp_path / "run.sp").write_text("* run at tt\n.lib models.lib mos_tt\n.temp 27\n"
+                                     ".include cells.spice\nxdut a b cell\n")
+    header = calibrate.deck_header(tmp_path, str(tmp_path / "cells.spice"))
+    assert open(header).read() == ".lib models.lib mos_tt\n.temp 27\n"
+
+
+def test_deck_header_refuses_a_deck_without_cells(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    (tmp_path / "run.sp").write_text("* run at tt\n.lib models.lib mos_tt\n")
+    with pytest.raises(MeasureError):
+        calibrate.deck_header(tmp_path, str(tmp_path / "cells.spice"))
+    with pytest.raises(MeasureError):
+        calibrate.deck_header(tmp_path / "absent", "cells.spice")
