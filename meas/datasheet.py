@@ -11,11 +11,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from meas import wrdata  # noqa: E402
+from meas import plot_calibration, wrdata  # noqa: E402
 from meas.wrdata import MeasureError  # noqa: E402
 
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 LOGIC_BENCHES = {"logic": "RTL", "reset": "RTL", "flow": "routed logic"}
+RESIDUAL_LIMIT_MV = 5
 
 
 def limits(paths):
@@ -117,6 +118,36 @@ def plot_response(response, spectrum, image):
     print(f"wrote {image}", flush=True)
 
 
+def read_residuals(path):
+    """Residuals at the comparator in mV from the model bench, one row a draw, twelve states."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such table")
+    try:
+        values = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if values.shape[1] != 12 or values.shape[0] < 2 or not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path}: not a table of twelve states")
+    return values
+
+
+def plot_residuals(tables, image, limit_mv):
+    """Histogram of each draw's worst residual over the twelve states, for each table."""
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for name, path in tables.items():
+        worst = np.max(np.abs(read_residuals(path)), axis=1)
+        axis.hist(worst, bins=np.linspace(0, 1.5 * limit_mv, 31), histtype="step", label=name)
+    axis.axvline(limit_mv, color="k", linestyle="--", linewidth=0.8)
+    axis.set_xlabel("worst residual at the centre comparator over 12 states (mV)")
+    axis.set_ylabel("draws")
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(image, dpi=90)
+    plt.close(figure)
+    print(f"wrote {image}", flush=True)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("signoff", type=Path, help="signoff's output folder, e.g. build/signoff")
@@ -139,6 +170,11 @@ def main():
 
     plot_response(spec / "bandwidth" / "tt" / "response.txt",
                   spec / "noise" / "tt" / "noise_spectrum.txt", arguments.out / "response.png")
+    plot_calibration.plot(spec / "calibrate" / "tt_sample_1" / "calibrate.txt",
+                          arguments.out / "calibration.png")
+    tables = {f"{corner} sample {sample}": spec / "model" / f"{corner}_sample_{sample}" /
+              "residuals.txt" for corner in CORNERS for sample in (1, 2)}
+    plot_residuals(tables, arguments.out / "model_residuals.png", RESIDUAL_LIMIT_MV)
 
 
 if __name__ == "__main__":

@@ -10,14 +10,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 from meas import calibrate, wrdata  # noqa: E402
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("table", type=Path)
-    parser.add_argument("image", type=Path)
-    arguments = parser.parse_args()
-
-    print(f"reading {arguments.table}", flush=True)
-    columns = wrdata.read(arguments.table, required=["time", "xmajnull.outp", "xmajnull.outn", "vddd"])
+def plot(table, image):
+    """Chain output and the seven codes of one calibrate record."""
+    print(f"reading {table}", flush=True)
+    columns = wrdata.read(table, required=["time", "xmajnull.outp", "xmajnull.outn", "vddd"])
     time = columns["time"] * 1e6
     high = float(columns["vddd"][-1])
     output = (columns["xmajnull.outp"] - columns["xmajnull.outn"]) * 1e3
@@ -38,9 +34,18 @@ def main():
     bottom.grid(True, alpha=0.3)
     figure.tight_layout()
 
-    arguments.image.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(arguments.image, dpi=110)
-    print(f"wrote {arguments.image}", flush=True)
+    image.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(image, dpi=90)
+    plt.close(figure)
+    print(f"wrote {image}", flush=True)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("table", type=Path)
+    parser.add_argument("image", type=Path)
+    arguments = parser.parse_args()
+    plot(arguments.table, arguments.image)
 
 
 if __name__ == "__main__":

@@ -49,3 +49,17 @@ def test_missing_or_garbled_values_fail(tmp_path):
         datasheet.values(write(tmp_path / "bad.csv", "row,where,value\nnoise,tt,lots\n"))
     with pytest.raises(MeasureError):
         datasheet.values(write(tmp_path / "other.csv", "a,b\n1,2\n"))
+
+
+def test_residual_table_known_shape_and_garbled(tmp_path):
+    good = write(tmp_path / "good.txt", "# header\n" + "\n".join(
+        " ".join(str(0.1 * state) for state in range(12)) for _ in range(3)) + "\n")
+    values = datasheet.read_residuals(good)
+    assert values.shape == (3, 12)
+    assert values[0, 11] == pytest.approx(1.1)
+    with pytest.raises(MeasureError):
+        datasheet.read_residuals(write(tmp_path / "short.txt", "1 2 3\n4 5 6\n"))
+    with pytest.raises(MeasureError):
+        datasheet.read_residuals(write(tmp_path / "text.txt", "a b c\n"))
+    with pytest.raises(MeasureError):
+        datasheet.read_residuals(tmp_path / "absent.txt")
