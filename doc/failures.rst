@@ -402,3 +402,39 @@ Figures come from schematic simulations at the typical corner unless the entry s
        does: at fast_hot the +2VT tap is 170 to 181 mV on the nominal devices and both samples,
        on the row's 170 mV floor, so any negative offset of that comparator misses the row.
      - Open, listed in ``signoff/pending`` with these figures.
+   * - The error model left 5.5 and 7.2 mV at the centre comparator (99th percentile of each
+       draw's worst state, 200 draws, both samples at tt) against the 5 mV of
+       ``offset_at_comparator``, with the first search: single reads on the LNA, PGA1 and PGA2,
+       and votes of up to nine reads (stopping at a lead of three) on PGA3 to PGA6.
+     - The model bench puts 6.7 to 7.3 mV rms of noise at the comparator in the 43 dB state,
+       against one code of PGA6 at 1.74 mV. A vote near the threshold is then little better than
+       one read, and the last stage's three votes leave up to several of its codes.
+     - Three searches were tried in the model, each within 160 cycles at worst. (1) The first
+       search above. (2) PGA3 to PGA5 voting to at most five reads, and PGA6 tracked: 23 steps
+       of one code a read, three cycles a step, keeping the rounded mean of the last 16 codes;
+       4.1 to 5.5 mV depending on the draws. (3) The LNA to PGA3 single-shot, PGA4 and PGA5
+       voting to at most five reads, and PGA6 tracked for 40 steps of two cycles, keeping the
+       mean of the last 32. A tracking step reads the decision latched at the edge after its
+       code changed, since only PGA6 moves and it settles in one cycle. Over 1,000 draws of the
+       same tt parameters (3) gave 4.4 and 4.0 mV and a 34-step variant 4.8 and 4.1 mV. (3) is
+       in the controller: 147 cycles without noise, 160 at worst, and the calibrate bench's
+       transistors took 147 cycles.
+   * - The model bench took 155 s a run at tt, so its six runs and their planted fault would
+       have added about 5 minutes to CI.
+     - The chain's balance takes 21 operating points (43 s), the comparators' loop 60 s and the
+       twelve noise analyses 23 s.
+     - The comparators' loop runs seven decisions instead of ten (it ends within 0.25 mV of each
+       threshold, against 2 to 5 mV of offset sigma) and the noise analyses use ten points a
+       decade: about 130 s a run. A balance that set each stage from one operating point and
+       its nominal step was tried and dropped: its codes left every stage linear, but the noise
+       at the comparator in the 43 dB state came out 5.8 mV against 7.2 mV at the search's
+       codes on the same sample, so the noise depends on where the trims sit.
+   * - The planted trim fault (PGA6's largest trim resistor at half its weight) is not caught by
+       ``offset_at_comparator``: 3.9 and 3.8 mV with the fault against 4.2 and 3.7 mV without, on
+       both samples at tt.
+     - Every array has about twice the range that the offsets before it need, and the residual
+       at the comparator is set by noise, not by the trims' range. In the model, halving the top
+       bit of any one array, or of all seven, moved the figure by less than its spread between
+       draws.
+     - None. The fault stays in the configuration and is listed in ``signoff/pending``. The
+       design is not changed to make it visible.
