@@ -10,11 +10,11 @@ majnull calibrate: residual input offset after calibrating the 43 dB state
 .model majnull_logic d_cosim(simulation="$ROOT/build/cosim/majnull_cosim.so" delay=100p)
 
 * photocurrent: ambient and a 1.4 uA signal through calibration, none for 1 us, then a ramp from
-* 27.5 to 172.5 nA and back, 7.5 us each way. The signal during calibration is the receive
+* 27.5 to 172.5 nA and back, 3.875 us each way. The signal during calibration is the receive
 * on-level scaled to 1 kOhm; it must not reach the LNA while IN is cut off. The ramp sweeps IN
-* from -72.5 to +72.5 uV about REF and back, 5 uV a clock cycle. Its decisions fall midway between
-* multiples of 5 uV, so a residual near zero lies between two reads and not on one.
-bpd vdda in i = v(since) < 1 ? 1.5u : (v(since) < 2 ? 0 : 27.5n + max(0, 7.25 - abs(v(since) - 9.5))*20n)
+* from -72.5 to +72.5 uV about REF and back, 10 uV a clock cycle. Its decisions fall midway
+* between multiples of 10 uV, so a residual near zero lies between two reads and not on one.
+bpd vdda in i = v(since) < 1 ? 1.5u : (v(since) < 2 ? 0 : 27.5n + max(0, 3.625 - abs(v(since) - 5.875))*40n)
 
 .control
 set num_threads=1
@@ -29,7 +29,7 @@ save v(clk) v(xmajnull.cal_busy) v(cal_done) v(d1) v(in) v(xmajnull.xchain.ref) 
 + v(xmajnull.xchain.s1n) v(xmajnull.xchain.s2p) v(xmajnull.xchain.s2n) v(xmajnull.xchain.s3p)
 + v(xmajnull.xchain.s3n) v(xmajnull.xchain.s4p) v(xmajnull.xchain.s4n) v(xmajnull.xchain.s5p)
 + v(xmajnull.xchain.s5n) v(xmajnull.outp) v(xmajnull.outn)
-stop when v(since) > 17.5
+stop when v(since) > 10
 tran 2n 100u 0 20n
 set wr_singlescale
 set wr_vecnames

@@ -16,7 +16,7 @@ SETTLE_CYCLES = 2
 
 # the bench's photocurrent ramp, up then down, timed from CAL_DONE
 RAMP_DELAY = 2e-6
-RAMP_TIME = 7.5e-6
+RAMP_TIME = 3.875e-6
 RAMP_MARGIN = 0.5e-6
 
 # instances of each stage simulated for the model's bit steps

@@ -176,6 +176,22 @@ def supply_lines():
     ]
 
 
+def block_preamble(title, header, netlist, sink_voltage, includes=()):
+    """Title, corner, cells, supplies and a bias block whose sink sits at the chain input's voltage."""
+    return [
+        f"majnull model: {title}",
+        f".include {header}",
+        f".include {netlist}",
+        *[f".include {path}" for path in includes],
+        "",
+        *supply_lines(),
+        "",
+        "* bias block with the servo closed, its sink on the chain input's voltage",
+        f"vsink sink 0 {sink_voltage:.9g}",
+        "xbias ibias vtail vb sink servo servo vdda vssa bias",
+    ]
+
+
 def chain_deck(root, header, netlist, vddd):
     """Whole chain at the calibration setting: balance, common modes, stage poles, output noise.
 
@@ -351,15 +367,8 @@ def stage_deck(header, netlist, common, sink_voltage, vdd, group, table_name,
     driven = ["lna"] if group == "core" else list(OUTER_STAGES)
     stages = ["lna", "pga1"] if group == "core" else list(OUTER_STAGES)
     lines = [
-        f"majnull model: {instances} instances of each stage at their chain common modes",
-        f".include {header}",
-        f".include {netlist}",
-        "",
-        *supply_lines(),
-        "",
-        "* bias block with the servo closed, its sink on the chain input's voltage",
-        f"vsink sink 0 {sink_voltage:.9g}",
-        "xbias ibias vtail vb sink servo servo vdda vssa bias",
+        *block_preamble(f"{instances} instances of each stage at their chain common modes",
+                        header, netlist, sink_voltage),
         "",
         "* sweep index: one point for each setting",
         "vindex index 0 0",
@@ -439,16 +448,8 @@ def comparator_deck(root, header, netlist, sink_voltage, output_cm, mid_voltage,
     area /= 2
     end = CLOCK_START + (DECISIONS - 1) * CLOCK_PERIOD + STEP_CHANGE
     lines = [
-        "majnull model: offsets of 30 centre comparators",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {root}/benches/clock.cir",
-        "",
-        *supply_lines(),
-        "",
-        "* bias block with the servo closed, its sink on the chain input's voltage",
-        f"vsink sink 0 {sink_voltage:.9g}",
-        "xbias ibias vtail vb sink servo servo vdda vssa bias",
+        *block_preamble(f"offsets of {INSTANCES} centre comparators", header, netlist,
+                        sink_voltage, [f"{root}/benches/clock.cir"]),
         "",
         "* 4 MHz clock at VDDD level from 50 Ohm",
         f"xclock clk bench_clock start={CLOCK_START:g} period={CLOCK_PERIOD:g} level={{vddd}}",
@@ -505,13 +506,7 @@ def preamp_deck(header, netlist, sink_voltage, output_cm, mid_voltage):
     """Noise of one centre comparator's preamplifier, clock low, inputs from the chain's common mode."""
     low, high = 1e3, 10e9
     lines = [
-        "majnull model: centre comparator preamplifier noise",
-        f".include {header}",
-        f".include {netlist}",
-        "",
-        *supply_lines(),
-        f"vsink sink 0 {sink_voltage:.9g}",
-        "xbias ibias vtail vb sink servo servo vdda vssa bias",
+        *block_preamble("centre comparator preamplifier noise", header, netlist, sink_voltage),
         "",
         "* inputs on the chain output common mode, references on the centre tap",
         f"vinp inp 0 dc {output_cm:.9g} ac 1",

@@ -46,26 +46,25 @@ module majnull_ctrl (
     logic signed [2:0] lead;
     logic [3:0]        cal_state;
     logic              all_states;
+    logic [20:0]       work;
     logic [21*States-1:0] codes;
     logic [5:0]        track_count;
     logic [7:0]        track_sum;
 
     logic [4:0]        trim_index;
-    logic [7:0]        code_index;
+    logic [20:0]       stored;
     logic [3:0]        reads_next;
     logic signed [2:0] lead_next;
     logic              decide;
     logic              above;
     logic [3:0]        gain_state;
     logic [3:0]        selected;
-    logic [7:0]        last_base;
     logic [2:0]        last_code;
     logic [2:0]        last_step;
     logic [7:0]        last_sum;
 
     // Tally this read
     assign trim_index = 5'(3 * stage) + 5'(bit_index);
-    assign code_index = 8'(21 * cal_state) + 8'(trim_index);
     assign reads_next = reads + 4'd1;
     assign lead_next = centre ? lead + 3'sd1 : lead - 3'sd1;
     assign above = lead_next > 3'sd0;
@@ -77,8 +76,7 @@ module majnull_ctrl (
     // Its unit sits below the noise at the comparator, so the mean of the last TrackKeep codes,
     // rounded, is kept rather than any single decision. Only this stage moves, and it settles
     // within a cycle, so each step reads the decision latched at the edge after it.
-    assign last_base = 8'(21 * cal_state) + 8'(3 * LastStage);
-    assign last_code = codes[last_base +: 3];
+    assign last_code = work[3*LastStage +: 3];
     assign last_step = centre ? ((last_code == 3'd0) ? 3'd0 : last_code - 3'd1)
                               : ((last_code == 3'd7) ? 3'd7 : last_code + 3'd1);
     assign last_sum = (track_count >= 6'(TrackSteps - TrackKeep)) ? track_sum + 8'(last_step)
@@ -95,6 +93,7 @@ module majnull_ctrl (
             lead <= '0;
             cal_state <= '0;
             all_states <= 1'b0;
+            work <= MidCodes;
             codes <= {States{MidCodes}};
             track_count <= '0;
             track_sum <= '0;
@@ -119,13 +118,18 @@ module majnull_ctrl (
             end else if (stage == 3'(LastStage)) begin
                 if (track_count != 6'(TrackSteps - 1)) begin
                     settle_count <= 2'(TrackSettleCycles);
-                    codes[last_base +: 3] <= last_step;
+                    work[3*LastStage +: 3] <= last_step;
                     track_sum <= last_sum;
                     track_count <= track_count + 6'd1;
                 end else begin
-                    // Keep the rounded mean and move on
+                    // Store the state's codes with the last stage's rounded mean, and move on
+                    for (int state = 0; state < States; state++)
+                        if (cal_state == 4'(state))
+                            codes[21*state +: 21] <= {3'((last_sum + 8'(TrackKeep / 2))
+                                                         >> $clog2(TrackKeep)),
+                                                      work[3*LastStage-1:0]};
+                    work <= MidCodes;
                     settle_count <= 2'(SettleCycles);
-                    codes[last_base +: 3] <= 3'((last_sum + 8'(TrackKeep / 2)) >> $clog2(TrackKeep));
                     track_sum <= '0;
                     track_count <= '0;
                     if (all_states && cal_state != LastState) begin
@@ -139,9 +143,9 @@ module majnull_ctrl (
             end else begin
                 // Clear the bit on an output above zero, then set the next one
                 if (above)
-                    codes[code_index] <= 1'b0;
+                    work[trim_index] <= 1'b0;
                 if (bit_index != 2'd0)
-                    codes[code_index - 8'd1] <= 1'b1;
+                    work[trim_index - 5'd1] <= 1'b1;
 
                 reads <= '0;
                 lead <= '0;
@@ -169,7 +173,13 @@ module majnull_ctrl (
     // Codes and gain bits follow GAIN without a clock, so the chain sees one step when it changes.
     assign gain_state = (gain > 4'd11) ? 4'd11 : gain;
     assign selected = cal_busy ? cal_state : gain_state;
-    assign trim = codes[21*selected +: 21];
+    always_comb begin
+        stored = MidCodes;
+        for (int state = 0; state < States; state++)
+            if (gain_state == 4'(state))
+                stored = codes[21*state +: 21];
+    end
+    assign trim = cal_busy ? work : stored;
     assign gain_high[4:0] = ~(5'b11111 << selected[3:1]);
     assign gain_high[5] = selected[0];
 
