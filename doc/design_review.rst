@@ -46,19 +46,24 @@ First review
      - medium
      - The ladder hangs from a replica of the 3 dB stage's load, so its taps straddle the chain
        output's common mode, and the comparators are sized for 3 mV of offset sigma.
-     - Rows ``threshold_*`` (slicer bench, every corner). The offset sigma from 30 instances
-       waits for the model bench. Open: every nominal threshold is inside its row at every
-       corner, and the +2VT comparator misses on one sample (finding 14 of the review of the
-       first cut).
+     - Rows ``threshold_*`` (slicer bench, every corner), and the centre comparator's offset
+       sigma over 30 instances in the model bench: 4.3 to 4.6 mV on sample 1 and 2.3 to 2.4 mV on
+       sample 2 at the three corners, against the 3 mV budget. Open: every nominal threshold is
+       inside its row at every corner, and the +2VT comparator misses on one sample (finding 14
+       of the review of the first cut).
    * - 4
      - Calibration noise at the comparator is 5 to 9 mV rms at 43 dB, and single reads on PGA2
        and PGA3 cannot be undone by later votes.
      - high
-     - Single-shot successive approximation on the LNA, PGA1 and PGA2; an early-stopping majority
-       of at most nine reads on PGA3 to PGA6, inside 160 cycles.
-     - Row ``calibration_cycles``; the controller's Icarus testbench (alternating decisions take
-       159 cycles); row ``offset_at_comparator`` and ``logic_bench`` wait for the model.
-       All six calibrate runs take 87 cycles. Model rows pending.
+     - Single-shot successive approximation on the LNA and PGA1 to PGA3; an early-stopping
+       majority of at most five reads on PGA4 and PGA5; PGA6 tracked for 40 steps with the
+       rounded mean of the last 32 codes kept, inside 160 cycles. The model bench puts 6.6 to 7.6
+       mV rms at the comparator at 43 dB. The first search (votes of up to nine reads on PGA3 to
+       PGA6) left 5.5 and 7.2 mV in the model (Design failures).
+     - Rows ``calibration_cycles`` (147 in all six calibrate runs), ``offset_at_comparator``
+       (4.04 to 4.63 mV, model, both samples at every corner) and ``logic_bench`` (its noisy
+       case at 8 mV rms); the controller's Icarus testbench (alternating decisions take 159
+       cycles). Met.
    * - 5
      - Seven 9 MHz stages give 2.9 MHz, not 3.3 MHz, and poles far above 13 MHz raise the noise.
      - medium
@@ -73,8 +78,15 @@ First review
      - medium
      - The calibrate bench prints the 21 code bits and each stage's trim step for the model to
        reproduce within 10 %.
-     - The calibrate bench prints ``code0`` to ``code6`` and ``trim_step_mv``. The comparison
-       waits for the model. Printed for every run. Model comparison pending.
+     - The calibrate bench prints ``code0`` to ``code6``, ``trim_step_mv``, the model's codes
+       (``model_code0`` to ``model_code6``) and trim steps (``model_trim_step_mv``, bit steps
+       from a block simulation at the same corner and seed), and ``model_error_uv``. Rows
+       ``model_agreement`` and ``trim_step_agreement`` (project, at most 10 %), both samples at
+       every corner: the model's residual within 1.9 to 5.9 uV of the transistors' and its trim steps
+       within 3.4 to 4.2 %, met. The model's codes are printed and not
+       judged. In the CI run they equal the transistors' for the LNA and PGA1 in all six runs
+       and for PGA2 in five; from PGA2 on they differ where a decision falls within a fraction
+       of a step of its threshold, and the later stages take up the difference.
    * - 7
      - A static model in the logic bench cannot catch a controller that reads the comparator in
        the cycle after a bit changes.
@@ -82,15 +94,16 @@ First review
      - The bench's model is clocked: the decision is latched at the previous edge and the stages
        settle with their time constants.
      - The controller's Icarus testbench decides on codes two edges old and fails a copy that
-       reads one cycle early. The cocotb ``logic_bench`` and its planted fault wait for the
-       model. The Icarus testbench part passes; the cocotb part is pending.
+       reads one cycle early. The cocotb ``logic_bench`` runs the RTL against a clocked chain
+       (the decision latched at the previous edge, seven first-order stages) and the Python
+       search, and the planted early read makes all six of its tests fail. Met.
    * - 8
      - receive_noisy is the longest run, and whole-chain transients could take 11 to 56 minutes.
      - medium
      - CPU time per clock cycle measured first and every transient budgeted from it;
        receive_noisy calibrates one state and runs exactly 64 bits.
-     - CPU table in the README: receive_noisy runs in 15.4 minutes, and the whole CI run in 26
-       minutes (finding 9).
+     - CPU table in the README: receive_noisy runs in 20.7 minutes beside the other runs, and
+       the whole CI run of commit 667cfd4 in 43 minutes, over its 30 (finding 9).
 
 Second review
 -------------
@@ -119,15 +132,17 @@ Second review
      - high
      - For each draw the worst residual over the twelve states is taken, and the 99th percentile
        is over those 200 values.
-     - The rule stands in the pending row of ``offset_at_comparator`` until the model is built.
+     - The model bench takes each draw's worst residual over the twelve states, then the 99th
+       percentile of those 200 values (``residual_p99_mv``). Met.
    * - 3
      - The vote has no maximum length, and the noiseless count passes while noisy calibrations
        overrun 160 cycles.
      - medium
-     - Each vote stops at nine reads and takes the majority; the worst case is 159 cycles.
+     - Each vote stops at five reads and takes the majority, and PGA6's tracking has a fixed
+       length; the worst case is 159 cycles.
      - The controller's testbench: alternating decisions take exactly 159 cycles and random
-       flips stay below 160. ``logic_bench`` with 8 mV rms of comparator noise waits for the
-       model. Fixed in the controller; the noisy logic bench is pending.
+       flips stay below 160. ``logic_bench`` checks every state's cycles with 8 mV rms of
+       comparator noise. Met.
    * - 4
      - Photocurrent during calibration crosses the short switch and is stored as offset (64 uV on
        average at 1 kOhm against 60 uV).
@@ -137,7 +152,7 @@ Second review
        the short.
      - The calibrate bench keeps 1.4 uA of signal on IN through calibration; row
        ``offset_residual``. Fixed. The residual's common sign came from VB moving under the light
-       (finding 10); with VB held by a follower it is 0.02 to 12.55 uV on both samples at every
+       (finding 10); with VB held by a follower it is 2.39 to 11.91 uV on both samples at every
        corner.
 
 Review of the first cut
@@ -166,9 +181,10 @@ Review of the first cut
        edge, PSP through OSDI has no voltage limiting, and a Newton step that diverged left NaN as
        the start of every retry. The clock is a repeating PWL with corners at 30, 50 and 70 % of
        each edge.
-     - The README's CPU table of the CI run of commit 57ad51f: 26 minutes and 170 core-minutes,
-       against 30 and 200. No run of that CI run stopped in the solver, nor any of the 72 runs of
-       the crossed corners. Fixed.
+     - The README's CPU table. The CI run of commit 57ad51f took 26 minutes, but PGA6's tracking
+       and the model bench brought the CI run of commit 667cfd4 to 43 minutes, against 30, and it
+       stays listed in ``signoff/pending``. No run of either CI run stopped in the solver, nor any
+       of the 72 runs of the crossed corners. Solver stops fixed; CI time open.
    * - 10
      - VB has about 230 kOhm of source impedance, and the calibrate bench's light lifts it by
        0.28 V during calibration only, which moves the LNA's offset by +9 to +70 uV, all of one

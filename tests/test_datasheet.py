@@ -37,6 +37,8 @@ def test_results_table_places_each_corner(tmp_path):
     noise = lines.index("   * - noise")
     assert lines[noise + 3:noise + 7] == ["     - 0.9", "     - ", "     - 1.1",
                                           "     - schematic, extracted core"]
+    assert datasheet.view({"name": "model_agreement", "figure": "calibrate.model_error_uv"}) == \
+        "model against schematic, extracted core"
     model = lines.index("   * - offset_at_comparator")
     assert lines[model + 3] == "     - 3"
     assert lines[model + 6] == "     - model"
