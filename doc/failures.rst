@@ -406,7 +406,7 @@ Figures come from schematic simulations at the typical corner unless the entry s
        draw's worst state, 200 draws, both samples at tt) against the 5 mV of
        ``offset_at_comparator``, with the first search: single reads on the LNA, PGA1 and PGA2,
        and votes of up to nine reads (stopping at a lead of three) on PGA3 to PGA6.
-     - The model bench puts 6.7 to 7.3 mV rms of noise at the comparator in the 43 dB state,
+     - The model bench puts 6.6 to 7.6 mV rms of noise at the comparator in the 43 dB state,
        against one code of PGA6 at 1.74 mV. A vote near the threshold is then little better than
        one read, and the last stage's three votes leave up to several of its codes.
      - Three searches were tried in the model, each within 160 cycles at worst. (1) The first
@@ -417,7 +417,7 @@ Figures come from schematic simulations at the typical corner unless the entry s
        mean of the last 32. A tracking step reads the decision latched at the edge after its
        code changed, since only PGA6 moves and it settles in one cycle. Over 1,000 draws of the
        same tt parameters (3) gave 4.4 and 4.0 mV and a 34-step variant 4.8 and 4.1 mV. (3) is
-       in the controller: 147 cycles without noise, 160 at worst, and the calibrate bench's
+       in the controller: 147 cycles without noise, 159 at worst, and the calibrate bench's
        transistors took 147 cycles.
    * - The model bench took 155 s a run at tt, so its six runs and their planted fault would
        have added about 5 minutes to CI.
@@ -425,7 +425,8 @@ Figures come from schematic simulations at the typical corner unless the entry s
        twelve noise analyses 23 s.
      - The comparators' loop runs seven decisions instead of ten (it ends within 0.25 mV of each
        threshold, against 2 to 5 mV of offset sigma) and the noise analyses use ten points a
-       decade: about 130 s a run alone at tt, and 2 to 4.5 minutes in CI beside the other runs. A balance that set each stage from one operating point and
-       its nominal step was tried and dropped: its codes left every stage linear, but the noise
-       at the comparator in the 43 dB state came out 5.8 mV against 7.2 mV at the search's
-       codes on the same sample, so the noise depends on where the trims sit.
+       decade: about 130 s a run alone at tt, and 2 to 4.5 minutes in CI beside the other runs.
+       A balance that set each stage from one operating point and its nominal step was tried and
+       dropped: its codes left every stage linear, but the noise at the comparator in the 43 dB
+       state came out 5.8 mV against 7.2 mV at the search's codes on the same sample, so the
+       noise depends on where the trims sit.
