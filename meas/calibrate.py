@@ -110,11 +110,6 @@ def ramp_gains(time, outputs, vin, clock_edges, window):
     return gains
 
 
-def trim_level(steps, code):
-    """Trim output of a code with the model's bit steps: each bit adds or takes half its step."""
-    return sum(step * (((code >> bit) & 1) - 0.5) for bit, step in enumerate(steps))
-
-
 def stage_offset(time, output, previous, codes, clock_edges, window, gain, steps,
                  settle=SETTLE_CYCLES):
     """Input-referred offset of a stage, from its settled output at each code of its search."""
@@ -123,7 +118,7 @@ def stage_offset(time, output, previous, codes, clock_edges, window, gain, steps
         raise MeasureError("a stage's window holds no settled code")
     present = signals.sample(time, output, probe)
     before = signals.sample(time, previous, probe)
-    trims = np.array([trim_level(steps, value) for value in code])
+    trims = np.array([model_chain.trim(steps, value) for value in code])
     return float(np.mean((present - trims) / gain - before))
 
 

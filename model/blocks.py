@@ -11,12 +11,11 @@ from pathlib import Path
 import numpy as np
 
 from meas import wrdata
+from model.chain import BITS, STATES, high_gain, trim
+from model.chain import NAMES as STAGES
+from model.search import MID_CODE
 
 INSTANCES = 30
-STAGES = ["lna", "pga1", "pga2", "pga3", "pga4", "pga5", "pga6"]
-BITS = 3
-MID_CODE = 4
-STATES = 12
 
 # stages outside the core: cell and trim unit length, as in the chain
 OUTER_STAGES = {
@@ -98,11 +97,6 @@ def unique(values, names):
 
 
 # Fitting
-
-def trim(steps, code):
-    """Trim term of the stage equation, sum of s_i (b_i - 1/2)."""
-    return sum(step * (((code >> bit) & 1) - 0.5) for bit, step in enumerate(steps))
-
 
 def bit_steps(outputs, reference):
     """Bit steps from outputs at codes 5, 6 and 0 against the mid code 4.
@@ -310,7 +304,7 @@ def chain_deck(root, header, netlist, vddd):
     ]
     for state in range(STATES):
         lines += [f"alter vg{stage + 1} dc = {vddd if on else 0:g}"
-                  for stage, on in enumerate(gain_bits(state))]
+                  for stage, on in enumerate(high_gain(state)[1:])]
         lines += [
             f"noise v(outp,outn) ipd dec 10 {low:g} {high:g}",
             f"let noise_state_{state} = onoise_total",
@@ -319,12 +313,6 @@ def chain_deck(root, header, netlist, vddd):
         ]
     lines += ["rusage time", ".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def gain_bits(state):
-    """Shunt-off (high gain) flags of PGA1 to PGA6 in a gain state: five 6 dB stages, then the 3 dB one."""
-    sixes = state >> 1
-    return [stage < sixes for stage in range(5)] + [bool(state & 1)]
 
 
 def stage_nodes(instances=INSTANCES):

@@ -30,6 +30,11 @@ def bits(code):
     return [(code >> bit) & 1 for bit in range(BITS)]
 
 
+def trim(steps, code):
+    """Trim term of the stage equation: each bit adds or takes half its step, sum s_i (b_i - 1/2)."""
+    return sum(step * (bit - 0.5) for step, bit in zip(steps, bits(code)))
+
+
 @dataclass
 class Stage:
     """One amplifier stage with its trim.
@@ -43,9 +48,8 @@ class Stage:
     steps: tuple         # ((s0, s1, s2) at low gain, (s0, s1, s2) at high gain), V
 
     def output(self, v_in, code, high):
-        steps = self.steps[int(high)]
-        trim = sum(step * (bit - 0.5) for step, bit in zip(steps, bits(code)))
-        return self.gain[int(high)] * (v_in + self.offset[int(high)]) + trim
+        return (self.gain[int(high)] * (v_in + self.offset[int(high)])
+                + trim(self.steps[int(high)], code))
 
 
 @dataclass

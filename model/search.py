@@ -1,7 +1,7 @@
 """Offset search of majnull_ctrl"""
 
-STAGES = 7
-BITS = 3
+from model.chain import BITS, STAGES, STATES
+
 MID_CODE = 4
 SINGLE_STAGES = 4
 MAX_READS = 5
@@ -10,7 +10,6 @@ TRACK_STEPS = 40
 TRACK_KEEP = 32
 TRACK_SETTLE_CYCLES = 1
 SETTLE_CYCLES = 2
-STATES = 12
 WAIT_CYCLES = 48
 
 

@@ -3,6 +3,7 @@ import pytest
 
 from meas import calibrate
 from meas.wrdata import MeasureError
+from model import chain
 
 PERIOD = calibrate.CLOCK_PERIOD
 
@@ -176,20 +177,13 @@ def test_ramp_gains_refuse_a_still_input():
         calibrate.ramp_gains(time, [time], time, edges, (0, 0.5e-6))
 
 
-def test_trim_level_weights_each_bit():
-    steps = (1e-3, 2.5e-3, 3e-3)
-    assert calibrate.trim_level(steps, 0) == pytest.approx(-3.25e-3)
-    assert calibrate.trim_level(steps, 6) == pytest.approx(-0.5e-3 + 1.25e-3 + 1.5e-3)
-    assert calibrate.trim_level(steps, 7) == pytest.approx(3.25e-3)
-
-
 @pytest.mark.parametrize("offset", [1.5e-3, -0.7e-3])
 def test_stage_offset_known_answer(offset):
     # a stage of gain 2 whose output follows its code, with a steady input of 3 mV ahead of it
     time, _, codes, edges = search_record(1e-3)
     steps = (1e-3, 2e-3, 4e-3)
     previous = np.full_like(time, 3e-3)
-    levels = np.array([calibrate.trim_level(steps, int(code)) for code in codes])
+    levels = np.array([chain.trim(steps, int(code)) for code in codes])
     output = 2.0 * (previous + offset) + levels
     found = calibrate.stage_offset(time, output, previous, codes, edges, (0, 4e-6), 2.0, steps)
     assert found == pytest.approx(offset, abs=1e-9)

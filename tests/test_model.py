@@ -34,6 +34,13 @@ def test_stage_equation_known_answer():
     assert stage.output(1e-3, 7, high=False) == pytest.approx(2e-3)
 
 
+def test_trim_weights_each_bit():
+    steps = (1e-3, 2.5e-3, 3e-3)
+    assert chain.trim(steps, 0) == pytest.approx(-3.25e-3)
+    assert chain.trim(steps, 6) == pytest.approx(-0.5e-3 + 1.25e-3 + 1.5e-3)
+    assert chain.trim(steps, 7) == pytest.approx(3.25e-3)
+
+
 def test_noiseless_search_matches_the_controller_bench():
     codes, cycles = search.search(toy_channel().reader(11))
     assert codes == (3, 5, 5, 4, 5, 4, 5)
