@@ -7,17 +7,13 @@ iibias 0 ibias dc 2u
 ribias ibias 0 100meg
 cibias ibias 0 1p
 
-* loop broken between eaout and tailin, closed at DC through lbreak
+* loop opened for AC only, at the error amplifier's output, by a probe source in series and a
+* current source beside it (double injection)
+* Both sides of the break are loaded by the circuit itself: the Miller capacitor bridges the
+* driver, so a single voltage injection would fold its local loop into the servo's return ratio.
 xbias ibias vtail vb sink eaout tailin vdda 0 bias
-lbreak eaout tailin 1e9
-cinject ninject tailin 1
-vinject ninject 0 dc 0 ac 1
-
-* copy of the tailin load on the error amplifier side: the driver's gate and the Miller
-* capacitor, their far ends following vtail
-xdummy ndummy eaout vdda vdda sg13_lv_pmos w=10u l=2u
-xdummymiller eaout ndummy cap_cmim w=15u l=15u
-edummy ndummy 0 vtail 0 1
+vprobe tailin eaout dc 0 ac 1
+iprobe 0 tailin dc 0 ac 0
 
 vsink sink 0 0.7
 
@@ -42,7 +38,7 @@ xtlad dlad vtail 0 0 sg13_lv_nmos w=2u l=2u
 
 .control
 set num_threads=1
-save eaout tailin i(vpga1)
+save eaout tailin i(vprobe) i(vpga1)
 
 * check that the loop settled where it regulates, else write no table
 op
@@ -50,12 +46,21 @@ let idle = i(vpga1)
 echo "stability: PGA tail current $&idle A at the operating point"
 if idle > 2u
   if idle < 30u
+    * inject a voltage, then a current
     ac dec 40 1 1g
-    let loop_re = real(-v(eaout) / v(tailin))
-    let loop_im = imag(-v(eaout) / v(tailin))
+    set voltage_plot = $curplot
+    alter vprobe acmag = 0
+    alter iprobe acmag = 1
+    ac dec 40 1 1g
+    let return_re = real({$voltage_plot}.v(eaout))
+    let return_im = imag({$voltage_plot}.v(eaout))
+    let forward_re = real({$voltage_plot}.v(tailin))
+    let forward_im = imag({$voltage_plot}.v(tailin))
+    let current_re = real(i(vprobe))
+    let current_im = imag(i(vprobe))
     set wr_singlescale
     set wr_vecnames
-    wrdata loop.txt loop_re loop_im
+    wrdata loop.txt return_re return_im forward_re forward_im current_re current_im
   end
 end
 .endc

@@ -78,11 +78,12 @@ xea2 eaout shift1 eatail vssa sg13_lv_nmos w=32u l=16u ng=16
 xeaload1 mirror mirror vdda vdda sg13_lv_pmos w=12u l=16u
 xeaload2 eaout mirror vdda vdda sg13_lv_pmos w=12u l=16u
 
-* drive the tail gates, wide for a low VSG at 1 uA, with 0.34 pF of Miller compensation
-* The Miller capacitor hangs on tailin, so that a break between eaout and tailin cuts the servo loop
-* alone and leaves the local Miller loop closed.
+* drive the tail gates, wide for a low VSG at 1 uA, with 2.4 pF of Miller compensation
+* The replica, level shifters and error amplifier add about 25 degrees of phase lag at 100 kHz
+* (70 degrees at 360 kHz), so the capacitor holds the servo's unity gain at 45 to 90 kHz.
+* 0.34 pF left 18 to 30 degrees of margin and a noise peak near 400 kHz.
 xdriver vtail tailin vdda vdda sg13_lv_pmos w=10u l=2u
-xmiller tailin vtail cap_cmim w=15u l=15u
+xmiller tailin vtail cap_cmim w=40u l=40u
 
 * turn the driver off when a fast supply ramp overdrives the tails and out1 falls by 0.3 V.
 * Its source sits on gate1, so it leaks only picoamperes in normal operation.

@@ -430,3 +430,22 @@ Figures come from schematic simulations at the typical corner unless the entry s
        dropped: its codes left every stage linear, but the noise at the comparator in the 43 dB
        state came out 5.8 mV against 7.2 mV at the search's codes on the same sample, so the
        noise depends on where the trims sit.
+   * - The input-referred noise at 100 kOhm rose about 5 % in a narrow band near 400 kHz at tt
+       (300 kHz at fast_hot, 450 kHz at slow_cold), while the stability bench read 87.8 degrees
+       for the servo at tt.
+     - The replica-bias servo rang there. In the per-device contributions of the noise bench at
+       tt only the servo's devices peak at 400 kHz: the error amplifier's load ``xeaload2`` by a
+       factor of 15 in power over its level at 100 kHz, then ``xea1``, ``xeaload1``, ``xea2``,
+       ``xeatail``, the replica loads, the level shifters and the replica pair. The VB
+       follower's devices stay flat. The stability bench drove ``tailin`` from an ideal source
+       and copied the Miller capacitor onto ``eaout``, so the driver's local Miller loop was
+       still part of the return ratio that it read, and the 87.8 degrees belonged to a crossing
+       at 2.2 MHz. A voltage and a current injected at the same break (Middlebrook's double
+       injection) gave 22.1 degrees at 364 kHz at tt, 18.5 at 431 kHz at slow_cold and 30.2 at
+       251 kHz at fast_hot. A 0.2 nA step into the tail gate rang at 408 kHz with a half-cycle
+       decrement of 0.50, a damping ratio of 0.22.
+     - The stability bench opens the loop by double injection, with the loop closed at DC and
+       no copied load. The Miller capacitor grew from 0.34 to 2.4 pF (``cap_cmim`` 40 by
+       40 um): 70.1, 66.6 and 75.8 degrees at tt, slow_cold and fast_hot, with unity gain at
+       72, 90 and 45 kHz. The noise at tt fell from 0.9008 to 0.8931 nA rms with no peak, the
+       bandwidth stayed at 3.596 MHz, and the start-up at fast_hot lengthened to 14.8 us.

@@ -31,10 +31,31 @@ def unity_crossings(frequency, loop):
     return crossings
 
 
+def double_injection(returned, forward, current):
+    """Loop gain from a voltage and a current injected at one break.
+
+    returned and forward are the node voltages on either side of a series probe source driven
+    with 1 V (forward = returned + 1); current is the part of a 1 A injection into the forward
+    side that crosses the probe to the returning side. Middlebrook's combination of the two
+    return ratios holds for a break that is loaded from both sides.
+    """
+    returned, forward, current = (np.asarray(column, dtype=complex) for column in (returned, forward, current))
+    if not np.allclose(forward - returned, 1, atol=1e-6):
+        raise wrdata.MeasureError("the probe source does not drive 1 V across the break")
+    if np.any(np.abs(1 - current) < 1e-15) or np.any(np.abs(forward) < 1e-15):
+        raise wrdata.MeasureError("an injection sees no load on its forward side")
+    voltage_ratio = -returned / forward
+    current_ratio = current / (1 - current)
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
 def main():
-    # read the return ratio written by the deck
-    table = wrdata.read(wrdata.run_dir() / "loop.txt", required=["frequency", "loop_re", "loop_im"])
-    loop = table["loop_re"] + 1j * table["loop_im"]
+    # read both injections written by the deck
+    columns = ["frequency", "return_re", "return_im", "forward_re", "forward_im", "current_re", "current_im"]
+    table = wrdata.read(wrdata.run_dir() / "loop.txt", required=columns)
+    loop = double_injection(table["return_re"] + 1j * table["return_im"],
+                            table["forward_re"] + 1j * table["forward_im"],
+                            table["current_re"] + 1j * table["current_im"])
     print(f"stability: {len(loop)} points, loop gain {20 * np.log10(abs(loop[0])):.1f} dB at the lowest frequency",
           flush=True)
 

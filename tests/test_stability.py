@@ -89,9 +89,81 @@ def test_worst_crossing_is_found_in_either_order(margins):
     assert unity == pytest.approx(1e3 if margins[0] == 40 else 1e6, rel=0.02)
 
 
+def injections(frequency, loop, reverse=0.0):
+    """Both injections' readings at a break between two loaded sides, for a given loop gain.
+
+    The forward side loads the break with 1 uS and 1 pF, the returning side with 2 uS and
+    3 pF; the returning side's current into the break is loop times their sum, and reverse
+    couples the forward node back.
+    """
+    s = 2j * np.pi * frequency
+    forward_load = 1e-6 + s * 1e-12
+    return_load = 2e-6 + s * 3e-12
+    transfer = loop * (forward_load + return_load)
+    total = forward_load + reverse + transfer + return_load
+    returned = -(forward_load + transfer) / total
+    forward = (reverse + return_load) / total
+    current = (transfer + return_load) / total
+    return returned, forward, current
+
+
+def test_double_injection_recovers_a_unilateral_loop():
+    frequency = sweep()
+    loop = two_pole(frequency, 1000, 1e3, 1e6)
+    measured = stability.double_injection(*injections(frequency, loop))
+    assert np.allclose(measured, loop, rtol=1e-9)
+    margin, unity = two_pole_answer(1000, 1e3, 1e6)
+    crossings = stability.unity_crossings(frequency, measured)
+    assert crossings[0][0] == pytest.approx(margin, abs=0.5)
+    assert crossings[0][1] == pytest.approx(unity, rel=0.02)
+
+
+def test_voltage_injection_alone_misses_the_loading():
+    # the voltage ratio alone reads another loop, which the combination corrects
+    frequency = sweep()
+    loop = two_pole(frequency, 1000, 1e3, 1e6)
+    returned, forward, current = injections(frequency, loop)
+    assert not np.allclose(-returned / forward, loop, rtol=1e-3)
+    assert np.allclose(stability.double_injection(returned, forward, current), loop, rtol=1e-9)
+
+
+def test_double_injection_with_reverse_coupling_keeps_the_closed_loop_poles():
+    # 1 + T must vanish exactly where the closed loop's total admittance does
+    frequency = sweep()
+    loop = two_pole(frequency, 1000, 1e3, 1e6)
+    reverse = 1e-7 * (1 + 2j * np.pi * frequency / 1e5)
+    returned, forward, current = injections(frequency, loop, reverse)
+    measured = stability.double_injection(returned, forward, current)
+    s = 2j * np.pi * frequency
+    forward_load = 1e-6 + s * 1e-12
+    return_load = 2e-6 + s * 3e-12
+    total = forward_load + reverse + loop * (forward_load + return_load) + return_load
+    voltage_plus_one = total / (reverse + return_load)
+    current_plus_one = total / (forward_load + reverse)
+    expected = voltage_plus_one * current_plus_one / (voltage_plus_one + current_plus_one)
+    assert np.allclose(1 + measured, expected, rtol=1e-9)
+
+
+def test_current_read_the_other_way_round_gives_another_loop():
+    frequency = sweep()
+    loop = two_pole(frequency, 1000, 1e3, 1e6)
+    returned, forward, current = injections(frequency, loop)
+    assert not np.allclose(stability.double_injection(returned, forward, 1 - current), loop, rtol=1e-3)
+
+
+def test_probe_that_does_not_drive_one_volt_fails():
+    frequency = sweep()
+    returned, forward, current = injections(frequency, two_pole(frequency, 1000, 1e3, 1e6))
+    with pytest.raises(wrdata.MeasureError):
+        stability.double_injection(returned, forward + 0.5, current)
+
+
 def write_loop(folder, frequency, loop):
-    lines = ["frequency loop_re loop_im"]
-    lines += [f"{f:.10e} {value.real:.10e} {value.imag:.10e}" for f, value in zip(frequency, loop)]
+    returned, forward, current = injections(frequency, loop)
+    lines = ["frequency return_re return_im forward_re forward_im current_re current_im"]
+    for row in zip(frequency, returned, forward, current):
+        values = [row[0]] + [part for value in row[1:] for part in (value.real, value.imag)]
+        lines.append(" ".join(f"{value:.15e}" for value in values))
     (folder / "loop.txt").write_text("\n".join(lines) + "\n")
 
 
@@ -113,14 +185,21 @@ def test_main_without_table_fails(tmp_path, monkeypatch):
 
 
 def test_main_with_garbled_table_fails(tmp_path, monkeypatch):
-    (tmp_path / "loop.txt").write_text("frequency loop_re loop_im\n1 100 0\n10 nan 0\n100 0.1 0\n")
+    frequency = sweep()
+    write_loop(tmp_path, frequency, two_pole(frequency, 1000, 1e3, 1e6))
+    lines = (tmp_path / "loop.txt").read_text().splitlines()
+    lines[5] = lines[5].replace(lines[5].split()[2], "nan")
+    (tmp_path / "loop.txt").write_text("\n".join(lines) + "\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(wrdata.MeasureError):
         stability.main()
 
 
-def test_main_without_imaginary_part_fails(tmp_path, monkeypatch):
-    (tmp_path / "loop.txt").write_text("frequency loop_re\n1 100\n10 10\n100 0.1\n")
+def test_main_without_current_injection_fails(tmp_path, monkeypatch):
+    frequency = sweep()
+    write_loop(tmp_path, frequency, two_pole(frequency, 1000, 1e3, 1e6))
+    lines = [" ".join(line.split()[:5]) for line in (tmp_path / "loop.txt").read_text().splitlines()]
+    (tmp_path / "loop.txt").write_text("\n".join(lines) + "\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(wrdata.MeasureError):
         stability.main()
