@@ -11,23 +11,27 @@ reset
 * calibrate the 43 dB state
 .include benches/balance.ctl
 
-* mid-band transimpedance
-ac lin 1 10k 10k
-let transimpedance = mag(v(outp) - v(outn))
-let zt_kohm = transimpedance/1e3
-echo "zt_kohm = $&zt_kohm"
-set ac_plot = $curplot
-
 * output noise, 1 kHz to 10 MHz
 noise v(outp,outn) ipd dec 40 1k 10meg
 
 * keep the spectra for the datasheet
 setplot noise1
+set noise_plot = $curplot
 set wr_singlescale
 set wr_vecnames
 wrdata noise_spectrum.txt inoise_spectrum onoise_spectrum
+
+* mid-band transimpedance, from the same sweep's gain at its 10 kHz point
+* The noise analysis solves the gain at every point, so a separate .ac would only repeat the
+* operating point.
+let gain = onoise_spectrum/inoise_spectrum
+let midband = frequency[40]
+let transimpedance = gain[40]
+let zt_kohm = transimpedance/1e3
+echo "noise: transimpedance read at $&midband Hz"
+echo "zt_kohm = $&zt_kohm"
 setplot noise2
-let in_rms = onoise_total/{$ac_plot}.transimpedance
+let in_rms = onoise_total/{$noise_plot}.transimpedance
 let in_rms_na = in_rms*1e9
 let out_rms_mv = onoise_total*1e3
 echo "out_rms_mv = $&out_rms_mv"
