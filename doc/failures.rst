@@ -449,3 +449,14 @@ Figures come from schematic simulations at the typical corner unless the entry s
        40 um): 70.1, 66.6 and 75.8 degrees at tt, slow_cold and fast_hot, with unity gain at
        72, 90 and 45 kHz. The noise at tt fell from 0.9008 to 0.8931 nA rms with no peak, the
        bandwidth stayed at 3.596 MHz, and the start-up at fast_hot lengthened to 14.8 us.
+   * - The noise, bandwidth and steps benches took 1 to 3 minutes a run, although they are
+       small-signal analyses.
+     - An ``rusage`` profile of the noise bench at tt spent 55.8 s in 31 operating points of
+       about 480 Newton iterations each (each starts from nothing and needs gmin stepping), and
+       about 0.3 s in the AC and noise sweeps. The balance search solved 29 of them, and seven
+       of those repeated a state already solved.
+     - The balance search solves each state once (15 operating points unless a stage ends at
+       code 000) and the noise bench reads its transimpedance from the noise sweep's own gain.
+       At tt, one run each beside each other: noise 76.8 to 41.8 s of CPU, bandwidth 69.2 to
+       42.5 s, steps (nominal and two samples) 238.4 to 161.7 s. Every code and figure is the
+       same, and the printed balance moves by at most 0.15 uV.
