@@ -78,12 +78,10 @@ xea2 eaout shift1 eatail vssa sg13_lv_nmos w=32u l=16u ng=16
 xeaload1 mirror mirror vdda vdda sg13_lv_pmos w=12u l=16u
 xeaload2 eaout mirror vdda vdda sg13_lv_pmos w=12u l=16u
 
-* drive the tail gates, wide for a low VSG at 1 uA, with 2.4 pF of Miller compensation
-* The replica, level shifters and error amplifier add about 25 degrees of phase lag at 100 kHz
-* (70 degrees at 360 kHz), so the capacitor holds the servo's unity gain at 45 to 90 kHz.
-* 0.34 pF left 18 to 30 degrees of margin and a noise peak near 400 kHz.
+* drive the tail gates, wide for a low VSG at 1 uA, with 1.2 pF of Miller compensation
+* The capacitor reaches tailin through the nulling resistor at the end of the cell.
 xdriver vtail tailin vdda vdda sg13_lv_pmos w=10u l=2u
-xmiller tailin vtail cap_cmim w=40u l=40u
+xmiller nulling vtail cap_cmim w=28u l=28u
 
 * turn the driver off when a fast supply ramp overdrives the tails and out1 falls by 0.3 V.
 * Its source sits on gate1, so it leaks only picoamperes in normal operation.
@@ -107,5 +105,14 @@ xvbfollow vbfold vbgate vb vb sg13_lv_pmos w=1u l=8u
 xvbfoldsink vbfold stack vssa vssa sg13_lv_nmos w=2.5u l=10u ng=5
 xvbshunt vb vbfold vssa vssa sg13_lv_nmos w=1u l=1u
 xvbcomp vbfold vb cap_cmim w=32u l=32u
+
+* null the Miller zero with 200 kOhm in series with the capacitor
+* The driver's 1/gm is 49 to 56 kOhm, so the zero sits in the left half plane near 0.9 MHz, by
+* the replica's output pole at 0.8 MHz, and unity gain falls at 90 to 170 kHz with at least 68
+* degrees. A larger resistor costs gain margin, because above the zero the loop gain stays flat
+* up to the pole that the resistor forms with the driver's gate.
+* The resistor is the cell's last device because mismatch is drawn in netlist order, so the
+* devices above keep their draws on every seed.
+xnulling tailin nulling vssa rppd w=0.5u l=400u
 
 .ends

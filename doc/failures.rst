@@ -460,3 +460,30 @@ Figures come from schematic simulations at the typical corner unless the entry s
        At tt, one run each beside each other: noise 76.8 to 41.8 s of CPU, bandwidth 69.2 to
        42.5 s, steps (nominal and two samples) 238.4 to 161.7 s. Every code and figure is the
        same, and the printed balance moves by at most 0.15 uV.
+   * - With the 2.4 pF Miller capacitor the tails took 7.65, 7.79 and 14.81 us to settle within
+       2 % at tt, slow_cold and fast_hot (bench ``startup``), and up to 14.39 us at the crossed
+       corners (fast_hot_low). The controller starts its search 48 cycles (12 us) after reset,
+       and the wait was sized from start-up times of at most 9.2 us.
+     - The servo crossed unity at only 45 to 90 kHz, a closed-loop time constant of 1.8 to
+       3.5 us, and the error amplifier's 0.3 uA slewed the capacitor at 0.13 V/us while the tails
+       came down from about three times their final current at the end of the ramp. A smaller
+       capacitor alone lost the margin (0.94 pF gave 51.1 degrees at tt and 1.35 pF 59.5), partly
+       because the driver's gm at 1 uA is only 18 to 22 uS, which put the Miller zero in the right
+       half plane at about 1.4 MHz.
+     - A 200 kOhm rppd (``xnulling``, 0.5 by 400 um) in series with a 1.2 pF capacitor
+       (``cap_cmim`` 28 by 28 um) moves the zero into the left half plane near 0.9 MHz, close to
+       the replica's output pole at 0.8 MHz. The stability bench gives 68.0, 69.0 and 70.6
+       degrees at tt, slow_cold and fast_hot, with unity gain at 138, 172 and 88 kHz and a gain
+       margin of 17.0, 14.8 and 19.5 dB. Start-up takes 5.29, 4.75 and 5.23 us, and 4.61 to
+       5.47 us at the eight crossed corners. The noise at tt went from 0.8931 to 0.8937 nA rms
+       and at fast_hot from 1.0919 to 1.0929, the bandwidth at tt from 3.596 to 3.595 MHz, and
+       the 43 dB gain at tt stayed at 43.033 dB. Hand-run copies of the startup bench with a 1 us
+       and a 10 ns supply ramp settle in 9.4 and 9.9 us at fast_hot, against 19.4 and 19.6 us
+       before. Hand-run copies of the stability and startup benches also gave 1.35 pF with
+       150 kOhm, which kept every corner within 6.6 us. A larger resistor with 0.94 pF raised the
+       margin at tt to 78 degrees but left only 7.4 dB of gain margin (0.51 MOhm), or went
+       unstable at 1.7 MHz (1.3 MOhm), because above the zero the loop gain stays flat up to the
+       pole that the resistor forms with the driver's gate. The resistor is the bias cell's last
+       device, so that the cell's other devices keep their mismatch draws. Devices that follow
+       the bias cell in a deck, such as the chain's, draw other values than before on the same
+       seed.

@@ -4,8 +4,8 @@ import numpy as np
 from meas import wrdata
 
 
-def unity_crossings(frequency, loop):
-    """Phase margin in degrees and frequency in Hz at each fall of |loop| through 1."""
+def checked_loop(frequency, loop):
+    """Frequency, loop, unwrapped phase in degrees and log10 |loop|, after checking the sweep."""
     frequency = np.asarray(frequency, dtype=float)
     loop = np.asarray(loop, dtype=complex)
     if len(frequency) < 3 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
@@ -17,7 +17,12 @@ def unity_crossings(frequency, loop):
 
     # unwrap from the low-frequency phase, which is near zero
     phase = np.degrees(np.unwrap(np.angle(loop)))
-    level = np.log10(np.abs(loop))
+    return frequency, loop, phase, np.log10(np.abs(loop))
+
+
+def unity_crossings(frequency, loop):
+    """Phase margin in degrees and frequency in Hz at each fall of |loop| through 1."""
+    frequency, loop, phase, level = checked_loop(frequency, loop)
     logf = np.log10(frequency)
 
     crossings = []
@@ -28,6 +33,27 @@ def unity_crossings(frequency, loop):
         crossings.append((margin, 10 ** at))
     if not crossings:
         raise wrdata.MeasureError("the loop gain never crosses unity")
+    return crossings
+
+
+def phase_crossings(frequency, loop):
+    """Gain margin in dB and frequency in Hz wherever the loop crosses the negative real axis.
+
+    The phase passes -180 degrees, or -540 and so on after further poles, in either direction.
+    """
+    frequency, loop, phase, level = checked_loop(frequency, loop)
+    logf = np.log10(frequency)
+    turn = np.floor((phase + 180) / 360)
+
+    crossings = []
+    for index in np.nonzero(turn[:-1] != turn[1:])[0]:
+        target = 360 * max(turn[index], turn[index + 1]) - 180
+        fraction = (phase[index] - target) / (phase[index] - phase[index + 1])
+        at = logf[index] + fraction * (logf[index + 1] - logf[index])
+        margin = -20 * (level[index] + fraction * (level[index + 1] - level[index]))
+        crossings.append((margin, 10 ** at))
+    if not crossings:
+        raise wrdata.MeasureError(f"the phase never reaches -180 degrees up to {frequency[-1]:.3g} Hz")
     return crossings
 
 
@@ -65,6 +91,11 @@ def main():
     print(f"stability: {len(crossings)} unity crossing(s)", flush=True)
     wrdata.emit("phase_margin_deg", margin)
     wrdata.emit("unity_gain_mhz", frequency / 1e6)
+
+    # judge the worst crossing of the negative real axis
+    gain_margin, frequency = min(phase_crossings(table["frequency"], loop))
+    print(f"stability: gain margin found at {frequency / 1e6:.4g} MHz", flush=True)
+    wrdata.emit("gain_margin_db", gain_margin)
 
 
 if __name__ == "__main__":

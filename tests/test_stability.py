@@ -89,6 +89,73 @@ def test_worst_crossing_is_found_in_either_order(margins):
     assert unity == pytest.approx(1e3 if margins[0] == 40 else 1e6, rel=0.02)
 
 
+def three_pole(frequency, gain, pole):
+    return gain / (1 + 1j * frequency / pole) ** 3
+
+
+def test_three_equal_poles_give_known_gain_margin():
+    # each pole turns 60 degrees at sqrt(3) times its frequency, where |1 + s/p| is 2
+    frequency = sweep()
+    crossings = stability.phase_crossings(frequency, three_pole(frequency, 4, 1e5))
+    assert len(crossings) == 1
+    margin, at = crossings[0]
+    assert margin == pytest.approx(20 * math.log10(8 / 4), abs=0.05)
+    assert at == pytest.approx(math.sqrt(3) * 1e5, rel=0.01)
+
+
+def test_gain_margin_is_negative_for_a_loop_above_unity_at_180():
+    frequency = sweep()
+    margin, _ = stability.phase_crossings(frequency, three_pole(frequency, 16, 1e5))[0]
+    assert margin == pytest.approx(-6.02, abs=0.05)
+
+
+def test_later_crossing_of_the_negative_axis_is_found():
+    # six equal poles pass -180 at tan(30 deg) and -540 at tan(90 deg), never reached
+    frequency = sweep()
+    loop = 64 / (1 + 1j * frequency / 1e5) ** 6 * np.exp(-2j * np.pi * frequency / 1e7)
+    crossings = stability.phase_crossings(frequency, loop)
+    assert len(crossings) >= 2
+    first = crossings[0]
+    assert first[1] == pytest.approx(math.tan(math.radians(30)) * 1e5, rel=0.03)
+    assert first[0] == pytest.approx(-20 * math.log10(64 / (1 + 1 / 3) ** 3), abs=0.2)
+    assert all(later[0] > first[0] for later in crossings[1:])
+
+
+def swinging_phase(first_level, second_level):
+    # pass -180 degrees downward at 1 kHz, back up at 10 kHz and down again at 100 kHz
+    frequency = np.logspace(1, 7, 601)
+    logf = np.log10(frequency)
+    phase = np.interp(logf, [1, 2, 3, 3.5, 4, 4.5, 5, 7], [0, -90, -180, -200, -180, -160, -180, -240])
+    level = np.where(logf < 3.75, first_level, second_level)
+    level = np.where(logf < 2, 1.0, level)
+    return frequency, 10 ** level * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("levels", [(-0.5, -1.0), (-1.0, -0.5)])
+def test_worst_gain_margin_is_found_in_either_order(levels):
+    frequency, loop = swinging_phase(*levels)
+    crossings = stability.phase_crossings(frequency, loop)
+    assert len(crossings) == 3
+    margin, at = min(crossings)
+    assert margin == pytest.approx(10, abs=1e-6)
+    if levels[0] == -0.5:
+        assert at == pytest.approx(1e3, rel=0.02)
+    else:
+        assert at > 5e3
+
+
+def test_phase_that_never_reaches_180_fails():
+    frequency = sweep()
+    with pytest.raises(wrdata.MeasureError):
+        stability.phase_crossings(frequency, two_pole(frequency, 1000, 1e3, 1e6))
+
+
+def test_gain_margin_of_positive_feedback_fails():
+    frequency = sweep()
+    with pytest.raises(wrdata.MeasureError):
+        stability.phase_crossings(frequency, -three_pole(frequency, 4, 1e5))
+
+
 def injections(frequency, loop, reverse=0.0):
     """Both injections' readings at a break between two loaded sides, for a given loop gain.
 
@@ -167,15 +234,25 @@ def write_loop(folder, frequency, loop):
     (folder / "loop.txt").write_text("\n".join(lines) + "\n")
 
 
-def test_main_prints_both_figures(tmp_path, monkeypatch, capsys):
+def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
+    # a third pole far out brings the phase to -180 degrees and leaves the margin as it is
     frequency = sweep()
-    write_loop(tmp_path, frequency, two_pole(frequency, 1000, 1e3, 1e6))
+    write_loop(tmp_path, frequency, two_pole(frequency, 1000, 1e3, 1e6) / (1 + 1j * frequency / 1e8))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     stability.main()
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     margin, unity = two_pole_answer(1000, 1e3, 1e6)
     assert float(figures["phase_margin_deg"]) == pytest.approx(margin, abs=0.5)
     assert float(figures["unity_gain_mhz"]) == pytest.approx(unity / 1e6, rel=0.02)
+    assert float(figures["gain_margin_db"]) == pytest.approx(20 * math.log10(1e5 / 1000), abs=0.3)
+
+
+def test_main_with_a_phase_that_never_reaches_180_fails(tmp_path, monkeypatch):
+    frequency = sweep()
+    write_loop(tmp_path, frequency, two_pole(frequency, 1000, 1e3, 1e6))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(wrdata.MeasureError):
+        stability.main()
 
 
 def test_main_without_table_fails(tmp_path, monkeypatch):
