@@ -22,17 +22,13 @@ def test_lengths_in_nanometres_and_micrometres():
         area.length_um("2 meters")
 
 
-def test_unknown_subcircuit_fails(tmp_path):
-    netlist = tmp_path / "broken.spice"
-    netlist.write_text(".subckt top a b\nxmissing a b nothing\n.ends top\n")
-    cells, defaults = area.read_cells([netlist])
+def test_unknown_subcircuit_fails():
+    cells, defaults = area.read_cells(["tests/cases/area_unknown_cell.spice"])
     with pytest.raises(MeasureError):
         area.area_by_kind(cells, defaults, "top")
 
 
-def test_device_without_length_fails(tmp_path):
-    netlist = tmp_path / "broken.spice"
-    netlist.write_text(".subckt top a b\nxr a b a rppd w=1u\n.ends top\n")
-    cells, defaults = area.read_cells([netlist])
+def test_device_without_length_fails():
+    cells, defaults = area.read_cells(["tests/cases/area_no_length.spice"])
     with pytest.raises(MeasureError):
         area.area_by_kind(cells, defaults, "top")
