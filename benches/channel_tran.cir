@@ -6,7 +6,8 @@
 * on both locked samples at tt, and at 20 the same as at 7 at slow_cold and fast_hot. reltol
 * stays at 1e-4 because that bench reads microvolts; at 1e-3 the search chose other codes. Gear
 * integration was chosen against the solver stops that the clock below now prevents, and stays
-* because every figure was made with it.
+* because every figure was made with it. reltol 1e-3 with xtrtol 50 let the centre comparator
+* decide low on +300 mV during the search.
 .options reltol=1e-4 xtrtol=50 method=gear
 
 * supplies, ramped over 5 us
@@ -23,9 +24,11 @@ iref 0 iref dc {iref}
 riref 0 iref 100meg
 ciref iref 0 1p
 
-* 4 MHz clock, rising at 125 ns and every 250 ns after
+* 4 MHz clock, rising first at 4.625 us and every 250 ns after
+* The clock starts at the first edge after reset is released, because the controller and every
+* comparator clock are held until then, and the 18 cycles of the supply ramp cost 5 % of a run.
 .include benches/clock.cir
-xclock clk bench_clock start=125n period=250n level={vddd}
+xclock clk bench_clock start=4.625u period=250n level={vddd}
 
 * reset released at 90 % of VDDA
 vreset reset 0 pwl(0 0 4.5u 0 4.502u {vddd})
