@@ -9,8 +9,10 @@ export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # Size the core from the cell area
+# Cells spread at 0.45 leave detailed routing 530 violations to repair after its first pass
+# rather than 687 at 0.60, and it finished in 3.3 CPU-minutes rather than 5.6.
 export CORE_UTILIZATION = 35
-export PLACE_DENSITY = 0.60
+export PLACE_DENSITY = 0.45
 
 # Leave room between the power ring and the pins at the die edge
 # At the platform's 17.5 um the ring's via stacks sit 0.1 um from an edge pin on Metal3.
