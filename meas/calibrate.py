@@ -19,8 +19,6 @@ RAMP_DELAY = 2e-6
 RAMP_TIME = 3.875e-6
 RAMP_MARGIN = 0.5e-6
 
-# instances of each stage simulated for the model's bit steps
-BLOCK_INSTANCES = 4
 STAGE_NODES = [("xmajnull.xchain.xcore.midp", "xmajnull.xchain.xcore.midn")] + [
     (f"xmajnull.xchain.s{stage}p", f"xmajnull.xchain.s{stage}n") for stage in range(1, 6)
 ] + [("xmajnull.outp", "xmajnull.outn")]
@@ -259,20 +257,26 @@ def deck_header(folder, netlist):
 
 
 def block_steps(folder, common, sink):
-    """Mean bit steps at high gain of each stage, from a few instances at this corner and seed."""
-    netlist, vdd = os.environ.get("SIGNOFF_NETLIST"), os.environ.get("SIGNOFF_VDD")
-    if not (netlist and vdd):
-        raise MeasureError("SIGNOFF_NETLIST and SIGNOFF_VDD must be set")
+    """Mean bit steps at high gain of each stage, from the model's stage decks at this corner and seed.
+
+    The decks run in their own folder, with this record's common modes and sink voltage in place of
+    the chain deck's operating point.
+    """
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        raise MeasureError("SIGNOFF_NETLIST must be set")
     header = deck_header(folder, netlist)
+    blocks_folder = folder / "blocks"
+    operating = {"sink": sink}
+    operating.update({blocks.COMMON_MODES[name]: value for name, value in common.items()})
     try:
-        blocks.spice_init(folder)
-        stages = blocks.stage_parameters(folder, header, netlist, common, sink, float(vdd),
-                                         BLOCK_INSTANCES)
+        blocks.prepare(blocks_folder, header, netlist)
+        blocks.write_operating(blocks_folder / "operating.raw", operating)
+        stages = blocks.stage_parameters(blocks_folder)
     except blocks.BlockError as error:
         raise MeasureError(f"block simulation: {error}") from None
     return [np.mean(np.array(stages[name]["steps_v"]["high"]), axis=0)
             for name in model_chain.NAMES]
-
 
 if __name__ == "__main__":
     try:

@@ -15,7 +15,7 @@ LOWEST_STATE = 0
 
 
 def stage_spread(entry):
-    """Spreads of one stage from its 30 simulated instances; the LNA has no low gain."""
+    """Spreads of one stage from its simulated instances; the LNA has no low gain."""
     low = "low" if "low" in entry["gain"] else "high"
     gain = (Spread.of(entry["gain"][low]), Spread.of(entry["gain"]["high"]))
     offset = (Spread.of(entry["offset_v"][low]), Spread.of(entry["offset_v"]["high"]))
