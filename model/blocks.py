@@ -354,15 +354,31 @@ def comparator_thresholds(columns, kind, groups=None):
     return np.array(thresholds)
 
 
+def merge_tables(paths):
+    """Columns of several tables of one sweep, which must share the sweep's points."""
+    merged = wrdata.Columns()
+    for path in paths:
+        columns = wrdata.read(path)
+        if "v-sweep" not in columns:
+            raise BlockError(f"{path}: no sweep column")
+        if "v-sweep" in merged and not np.array_equal(merged["v-sweep"], columns["v-sweep"]):
+            raise BlockError(f"{path}: another sweep than the tables before it")
+        for name, values in columns.items():
+            merged.setdefault(name, values)
+    return merged
+
+
 def stage_parameters(folder, groups=STAGE_GROUPS):
     """Gain, offset and bit steps of every instance of every stage, from two DC sweeps.
 
     The folder holds header.spice, cells.spice and the operating point, operating.raw.
     """
-    stages = {}
-    for group, names in (("core", ["lna", "pga1"]), ("outer", OUTER_STAGES)):
-        simulate(folder, group)
-        stages.update(fit_group(wrdata.read(Path(folder) / f"{group}.txt"), names, groups))
+    folder = Path(folder)
+    simulate(folder, "core")
+    stages = fit_group(wrdata.read(folder / "core.txt"), ["lna", "pga1"], groups)
+    simulate(folder, "outer")
+    columns = merge_tables([folder / f"outer_{stage}.txt" for stage in OUTER_STAGES])
+    stages.update(fit_group(columns, OUTER_STAGES, groups))
     return stages
 
 

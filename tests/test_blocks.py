@@ -60,6 +60,19 @@ def test_stage_group_needs_every_instance():
         blocks.fit_group(columns, ["lna", "pga1"])
 
 
+def test_stage_tables_merge_on_one_sweep(tmp_path):
+    (tmp_path / "a.txt").write_text(" v-sweep in_pga2p\n 0 0.1\n 1 0.2\n")
+    (tmp_path / "b.txt").write_text(" v-sweep in_pga3p\n 0 0.3\n 1 0.4\n")
+    (tmp_path / "c.txt").write_text(" v-sweep in_pga4p\n 0 0.3\n 2 0.4\n")
+    merged = blocks.merge_tables([tmp_path / "a.txt", tmp_path / "b.txt"])
+    assert merged["in_pga2p"].tolist() == [0.1, 0.2]
+    assert merged["in_pga3p"].tolist() == [0.3, 0.4]
+    with pytest.raises(BlockError, match="another sweep"):
+        blocks.merge_tables([tmp_path / "a.txt", tmp_path / "c.txt"])
+    with pytest.raises(wrdata.MeasureError):
+        blocks.merge_tables([tmp_path / "a.txt", tmp_path / "absent.txt"])
+
+
 def test_stage_nodes_follow_the_decks_groups():
     nodes = blocks.stage_nodes(12)
     assert len(nodes["pga3"]) == 120

@@ -68,7 +68,7 @@ alter vsink dc = $&sink
 alter vcm_lna dc = $&cm_lna
 destroy all
 
-* each stage's outputs, LNA then PGA1
+* each stage's outputs, LNA then PGA1; only these are saved
 set saved = ( in_lnap in_lnan )
 foreach group 1 2 3 4 5 6 7 8 9 10 11 12
   foreach unit 1 2 3 4 5 6 7 8 9 10
@@ -78,6 +78,7 @@ foreach group 1 2 3 4 5 6 7 8 9 10 11 12
   end
 end
 
+save $saved
 dc vindex 0 12 1
 wrdata core.txt $saved
 rusage time

@@ -2,7 +2,7 @@ majnull model: 120 of each later PGA stage at their chain common modes
 
 * Run after chain.sp in the same folder (see there): ngspice -b PROJECT/benches/model/outer.sp
 * The sink's voltage and each stage input's common mode come from the chain's operating.raw.
-* The outputs of every sweep point go to outer.txt.
+* The outputs of every sweep point go to one table a stage, outer_pga2.txt to outer_pga6.txt.
 
 .include header.spice
 .include cells.spice
@@ -134,10 +134,9 @@ alter vcm_pga5 dc = $&cm_pga5
 alter vcm_pga6 dc = $&cm_pga6
 destroy all
 
-* inputs, then every stage's outputs
-set saved = ( in_pga2p in_pga2n in_pga3p in_pga3n in_pga4p in_pga4n in_pga5p in_pga5n )
-set saved = ( $saved in_pga6p in_pga6n )
+* one table a stage, since a word list holds only so many names; only these are saved
 foreach stage pga2 pga3 pga4 pga5 pga6
+  set saved = ( in_{$stage}p in_{$stage}n )
   foreach group 1 2 3 4 5 6 7 8 9 10 11 12
     foreach unit 1 2 3 4 5 6 7 8 9 10
       set positive = xgroup{$group}.{$stage}_{$unit}p
@@ -145,10 +144,16 @@ foreach stage pga2 pga3 pga4 pga5 pga6
       set saved = ( $saved $positive $negative )
     end
   end
+  save $saved
+  set saved_{$stage} = ( $saved )
 end
 
 dc vindex 0 12 1
-wrdata outer.txt $saved
+wrdata outer_pga2.txt $saved_pga2
+wrdata outer_pga3.txt $saved_pga3
+wrdata outer_pga4.txt $saved_pga4
+wrdata outer_pga5.txt $saved_pga5
+wrdata outer_pga6.txt $saved_pga6
 rusage time
 .endc
 .end
