@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from meas import wrdata
-from model.chain import BITS, STATES, high_gain, trim
+from model.chain import BITS, STATES, trim
 from model.chain import NAMES as STAGES
 from model.search import MID_CODE
 
@@ -27,7 +27,6 @@ OUTER_STAGES = ["pga2", "pga3", "pga4", "pga5", "pga6"]
 
 # vectors of the chain deck's operating point, which the other decks load
 COMMON_MODES = {stage: f"cm_{stage}" for stage in STAGES}
-TAPS = {"mid": ("mid", "mid"), "lo1": ("lo1", "hi1"), "hi2": ("hi2", "lo2"), "hi4": ("hi4", "lo4")}
 OPERATING = ["sink", *COMMON_MODES.values(), "cm_out", "mid", "lo1", "hi1", "lo2", "hi2", "lo4",
              "hi4"]
 

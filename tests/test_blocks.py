@@ -96,6 +96,41 @@ def test_garbled_or_missing_log_value_fails():
         blocks.unique(values, ["preamp_gain", "preamp_noise"])
 
 
+def test_chain_log_values_are_read():
+    # the chain deck's printed lines at tt, seed 1
+    chain = blocks.chain_values((CASES / "chain.log").read_text())
+    assert [chain[f"code{stage}"] for stage in range(7)] == [2, 4, 6, 5, 5, 6, 4]
+    assert chain["cm_pga1"] == pytest.approx(1.0177448, abs=1e-6)
+    assert chain["pole_high_0"] == pytest.approx(12.20193e6, rel=1e-6)
+    assert chain["pole_low_1"] > 2 * chain["pole_high_1"]
+    assert chain["noise_state_11"] == pytest.approx(7.235067e-3, rel=1e-6)
+
+
+def test_chain_log_without_a_value_fails():
+    lines = (CASES / "chain.log").read_text().splitlines()
+    with pytest.raises(BlockError, match="noise_state_11"):
+        blocks.chain_values("\n".join(line for line in lines
+                                      if not line.startswith("noise_state_11")))
+    with pytest.raises(BlockError, match="twice"):
+        blocks.chain_values("\n".join(lines + ["code3 = 4"]))
+
+
+def test_run_folder_gets_the_decks_file_names(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    osdi = tmp_path / "pdk/ihp-sg13g2/libs.tech/ngspice/osdi"
+    osdi.mkdir(parents=True)
+    for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"):
+        (osdi / f"{name}.osdi").write_text("")
+    (tmp_path / "corner.spice").write_text(".temp 27\n")
+    (tmp_path / "netlist.spice").write_text(".subckt a x\n.ends\n")
+    blocks.prepare(tmp_path / "run", tmp_path / "corner.spice", tmp_path / "netlist.spice")
+    assert (tmp_path / "run/header.spice").read_text() == ".temp 27\n"
+    assert (tmp_path / "run/cells.spice").read_text().startswith(".subckt a")
+    assert "r3_cmc.osdi" in (tmp_path / "run/.spiceinit").read_text()
+    with pytest.raises(BlockError, match="no such file"):
+        blocks.prepare(tmp_path / "run", tmp_path / "absent.spice", tmp_path / "netlist.spice")
+
+
 def test_solver_stop_voids_the_log():
     with pytest.raises(BlockError):
         blocks.check_log("doAnalyses: TRAN:  Timestep too small; time = 1e-06\n", "deck")
