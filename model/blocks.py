@@ -42,7 +42,7 @@ PREAMP_BAND = (1e3, 10e9)
 # comparator loops: slicer comparators 0 to 3 (-VT/2, 0, +VT, +2VT), the centre one is 1
 COMPARATORS = 4
 CENTRE = 1
-FIRST_STEPS = (32e-3, 16e-3, 32e-3, 64e-3)
+FIRST_STEPS = (32e-3, 16e-3, 64e-3, 128e-3)
 DECISIONS = 6
 CLOCK_PERIOD = 250e-9
 CLOCK_START = 250e-9
@@ -328,27 +328,33 @@ def comparator_thresholds(columns, kind, groups=None):
     """Each loop's final input of one comparator kind, and a check that it homed in from both sides.
 
     The inputs are relative to the comparator's nominal threshold, the difference of its taps.
+    A loop whose decisions all went one way ended outside its range: that fails the centre
+    comparator, which the model uses, and leaves nan for the outer ones, whose spreads are only
+    printed with a count of such instances.
     """
     groups = COMPARATOR_GROUPS[kind] if groups is None else groups
     thresholds = []
     time_axis = columns["time"]
+    if time_axis[-1] < LOOP_END - 5e-9:
+        raise BlockError("the loop record ends before the last update")
     before = [CLOCK_START + index * CLOCK_PERIOD - 5e-9 for index in range(DECISIONS)]
     expected = FIRST_STEPS[kind] / 2 ** np.arange(DECISIONS)
     for group, unit in instance_names(groups):
         name = loop_node(kind, group, unit)
+        where = f"comparator {kind}, group {group}, unit {unit}"
         if name not in columns:
-            raise BlockError(f"comparator {kind}, group {group}, unit {unit}: no loop record")
-        if time_axis[-1] < LOOP_END - 5e-9:
-            raise BlockError("the loop record ends before the last update")
+            raise BlockError(f"{where}: no loop record")
         track = np.interp(before + [time_axis[-1]], time_axis, columns[name])
         moves = np.diff(track)
         # The solver integrates the smooth update pulse to within a few percent.
         if not np.allclose(np.abs(moves), expected, rtol=0.1):
-            raise BlockError(f"comparator {kind}, group {group}, unit {unit}: loop steps "
-                             f"{moves} are not the schedule")
+            raise BlockError(f"{where}: loop steps {moves} are not the schedule")
         if np.all(moves > 0) or np.all(moves < 0):
-            raise BlockError(f"comparator {kind}, group {group}, unit {unit}: every decision "
-                             "went one way, threshold outside the loop's range")
+            if kind == CENTRE:
+                raise BlockError(f"{where}: every decision went one way, threshold outside the "
+                                 "loop's range")
+            thresholds.append(math.nan)
+            continue
         thresholds.append(track[-1])
     return np.array(thresholds)
 
@@ -400,11 +406,12 @@ def chain_values(log):
 
 
 def write_offsets(path, offsets):
-    """Every comparator instance's offset, one row an instance."""
+    """Every comparator instance's offset, one row an instance; nan where its loop ran out of range."""
     rows = [(kind, group, unit, 1e3 * value) for kind, values in enumerate(offsets)
             for (group, unit), value in zip(instance_names(len(values) // UNITS), values)]
     header = ("offset of each slicer comparator instance, referred to the chain output: the "
-              "comparator decides high when v_out + offset exceeds its taps' threshold\n"
+              "comparator decides high when v_out + offset exceeds its taps' threshold; nan "
+              "where the threshold lay outside the loop's range\n"
               "comparator group unit offset_mv")
     np.savetxt(path, np.array(rows), fmt=["%d", "%d", "%d", "%.4f"], header=header)
 
@@ -435,7 +442,7 @@ def measure():
     # comparators: the loop's final input is the threshold against the taps' own
     simulate(folder, "comparator")
     columns = wrdata.read(folder / "comparator.txt")
-    offsets = [(-comparator_thresholds(columns, kind)).tolist() for kind in range(COMPARATORS)]
+    offsets = [-comparator_thresholds(columns, kind) for kind in range(COMPARATORS)]
     write_offsets(folder / "comparator_offsets.txt", offsets)
     log = simulate(folder, "preamp")
     preamp = unique(parse_values(log), ["preamp_gain", "preamp_noise"])
@@ -450,7 +457,7 @@ def measure():
                       "comparator": [groups * UNITS for groups in COMPARATOR_GROUPS]},
         "stages": stages,
         "comparator": {
-            "offset_v": offsets[CENTRE],
+            "offset_v": offsets[CENTRE].tolist(),
             "preamp_noise_rms_v": preamp["preamp_noise"] / preamp["preamp_gain"],
             "preamp_noise_band_hz": list(PREAMP_BAND),
             "note": "offset_v is added to the chain output: the comparator decides high when "
@@ -458,7 +465,8 @@ def measure():
                     "preamplifier with the clock low, referred to the input by its gain at "
                     "1 kHz; the latch's noise is not included.",
         },
-        "slicer_offsets_v": offsets,
+        "slicer_offsets_v": [[None if math.isnan(value) else value for value in values]
+                             for values in offsets],
         "noise_at_comparator": {
             "rms_v": [chain[f"noise_state_{state}"] for state in range(STATES)],
             "band_hz": list(NOISE_BAND),
@@ -485,9 +493,13 @@ def figures(parameters):
         steps = np.array(entry["steps_v"]["high"])
         for bit in range(BITS):
             printed[f"{stage}_step{bit}_mv"] = 1e3 * float(np.mean(steps[:, bit]))
-    for kind, offsets in enumerate(parameters["slicer_offsets_v"]):
+    for kind, values in enumerate(parameters["slicer_offsets_v"]):
+        offsets = [value for value in values if value is not None]
+        if len(offsets) < 2:
+            raise BlockError(f"comparator {kind}: fewer than two thresholds inside the loop's range")
         printed[f"comparator{kind}_offset_sigma_mv"] = 1e3 * float(np.std(offsets, ddof=1))
         printed[f"comparator{kind}_offset_mean_mv"] = 1e3 * float(np.mean(offsets))
+        printed[f"comparator{kind}_out_of_range"] = len(values) - len(offsets)
     printed["comparator_noise_uv"] = 1e6 * parameters["comparator"]["preamp_noise_rms_v"]
     noise = parameters["noise_at_comparator"]["rms_v"]
     printed["noise_state0_mv"] = 1e3 * noise[0]

@@ -178,6 +178,32 @@ def test_comparator_loop_refuses_a_one_sided_search():
         blocks.comparator_thresholds(loop_table(thresholds, stuck=3), blocks.CENTRE)
 
 
+def figure_parameters(offsets):
+    """Parameters with plain stages and the given comparator offsets."""
+    return {"stages": {name: {"gain": {"high": [1.0, 1.1]}, "offset_v": {"high": [0.0, 1e-3]},
+                              "steps_v": {"high": [[1e-3, 2e-3, 4e-3]] * 2}}
+                       for name in blocks.STAGES},
+            "slicer_offsets_v": offsets,
+            "comparator": {"preamp_noise_rms_v": 3e-4},
+            "noise_at_comparator": {"rms_v": [1e-3] * 12}}
+
+
+def test_outer_comparator_out_of_range_is_counted():
+    # the +2VT comparator's fourth instance stays low: nan there, and the figures count it
+    thresholds = np.random.default_rng(4).normal(0, 10e-3, count(3))
+    found = blocks.comparator_thresholds(loop_table(thresholds, kind=3, stuck=3), 3)
+    assert np.isnan(found[3]) and np.count_nonzero(np.isnan(found)) == 1
+    assert found[2] == pytest.approx(thresholds[2], abs=blocks.FIRST_STEPS[3] / 32)
+    offsets = [[1e-3, -1e-3, 3e-3, None], [2e-3, -2e-3], [0.0, 4e-3], [None, None, 5e-3, 8e-3]]
+    figures = blocks.figures(figure_parameters(offsets))
+    assert [figures[f"comparator{kind}_out_of_range"] for kind in range(4)] == [1, 0, 0, 2]
+    assert figures["comparator0_offset_sigma_mv"] == pytest.approx(2.0)
+    assert figures["comparator3_offset_sigma_mv"] == pytest.approx(3 / np.sqrt(2))
+    assert figures["comparator3_offset_mean_mv"] == pytest.approx(6.5)
+    with pytest.raises(BlockError, match="comparator 1"):
+        blocks.figures(figure_parameters([[0.0, 1e-3], [None, 1e-3], [0.0, 1e-3], [0.0, 1e-3]]))
+
+
 def test_comparator_loop_refuses_another_kinds_schedule():
     # +2VT loops that ran the centre's schedule: their steps are a quarter of their own
     thresholds = np.random.default_rng(3).normal(0, 3e-3, count(3))

@@ -16,7 +16,7 @@ majnull model: offsets of the slicer's four comparators, 120 centre ones and 30 
 .param start=250n period=250n
 
 * first step of each comparator's loop, wide enough for its spread
-.param first0=32m first1=16m first2=32m first3=64m
+.param first0=32m first1=16m first2=64m first3=128m
 
 * window area: a raised cosine to the 16th power covers C(32,16)/4^16 of its period
 .param area={0.139949934 * period}
