@@ -20,8 +20,8 @@ DECKS = Path(__file__).resolve().parent.parent / "benches" / "model"
 
 # instances are placed in groups of ten: the stage decks' groups, and each comparator's
 UNITS = 10
-STAGE_GROUPS = 12
-COMPARATOR_GROUPS = (3, 12, 3, 3)
+STAGE_GROUPS = 6
+COMPARATOR_GROUPS = (2, 6, 2, 2)
 
 OUTER_STAGES = ["pga2", "pga3", "pga4", "pga5", "pga6"]
 

@@ -319,9 +319,12 @@ def test_comparator_deck_matches_the_loop_reader():
     for kind in range(blocks.COMPARATORS):
         groups = re.findall(rf"^xcmp{kind}_(\d+) ", text, re.M)
         assert [int(group) for group in groups] == list(range(1, blocks.COMPARATOR_GROUPS[kind] + 1))
-    assert re.search(r"^foreach group 1 2 3 4 5 6 7 8 9 10 11 12$", text, re.M)
+    centre = " ".join(str(group) for group in range(1, blocks.COMPARATOR_GROUPS[1] + 1))
+    outer = " ".join(str(group) for group in range(1, blocks.COMPARATOR_GROUPS[0] + 1))
+    assert blocks.COMPARATOR_GROUPS[0] == blocks.COMPARATOR_GROUPS[2] == blocks.COMPARATOR_GROUPS[3]
+    assert re.search(rf"^foreach group {centre}$", text, re.M)
     assert re.search(r"^foreach kind 0 2 3$", text, re.M)
-    assert re.search(r"^  foreach group 1 2 3$", text, re.M)
+    assert re.search(rf"^  foreach group {outer}$", text, re.M)
 
 
 def test_stage_decks_match_the_stage_reader():

@@ -1,4 +1,4 @@
-majnull model: offsets of the slicer's four comparators, 120 centre ones and 30 of each other
+majnull model: offsets of the slicer's four comparators, 60 centre ones and 20 of each other
 
 * Run after chain.sp in the same folder (see there): ngspice -b PROJECT/benches/model/comparator.sp
 * Each comparator sits in a bench loop that homes its input on its threshold. The loop holds
@@ -95,12 +95,11 @@ xloop10 tapp tapn cm clk step window vtail vdda vssa homing ldegen={ldegen} rtap
 + ctap={ctap}
 .ends
 
-* The outer comparators' spreads are printed only, so each has 30 instances to save run time.
+* The outer comparators' spreads are printed only, so each has 20 instances to save run time.
 
 * comparator 0: -VT/2, references on lo1 and hi1, one unit from the centre
 xcmp0_1 lo1 hi1 cm clk step0 window vtail vdda vssa homing_group ldegen=60u rtap=18.5k ctap=44f
 xcmp0_2 lo1 hi1 cm clk step0 window vtail vdda vssa homing_group ldegen=60u rtap=18.5k ctap=44f
-xcmp0_3 lo1 hi1 cm clk step0 window vtail vdda vssa homing_group ldegen=60u rtap=18.5k ctap=44f
 
 * comparator 1: centre, both references on mid
 xcmp1_1 mid mid cm clk step1 window vtail vdda vssa homing_group ldegen=0.5u rtap=12k ctap=40f
@@ -109,22 +108,14 @@ xcmp1_3 mid mid cm clk step1 window vtail vdda vssa homing_group ldegen=0.5u rta
 xcmp1_4 mid mid cm clk step1 window vtail vdda vssa homing_group ldegen=0.5u rtap=12k ctap=40f
 xcmp1_5 mid mid cm clk step1 window vtail vdda vssa homing_group ldegen=0.5u rtap=12k ctap=40f
 xcmp1_6 mid mid cm clk step1 window vtail vdda vssa homing_group ldegen=0.5u rtap=12k ctap=40f
-xcmp1_7 mid mid cm clk step1 window vtail vdda vssa homing_group ldegen=0.5u rtap=12k ctap=40f
-xcmp1_8 mid mid cm clk step1 window vtail vdda vssa homing_group ldegen=0.5u rtap=12k ctap=40f
-xcmp1_9 mid mid cm clk step1 window vtail vdda vssa homing_group ldegen=0.5u rtap=12k ctap=40f
-xcmp1_10 mid mid cm clk step1 window vtail vdda vssa homing_group ldegen=0.5u rtap=12k ctap=40f
-xcmp1_11 mid mid cm clk step1 window vtail vdda vssa homing_group ldegen=0.5u rtap=12k ctap=40f
-xcmp1_12 mid mid cm clk step1 window vtail vdda vssa homing_group ldegen=0.5u rtap=12k ctap=40f
 
 * comparator 2: +VT, references on hi2 and lo2, two units from the centre
 xcmp2_1 hi2 lo2 cm clk step2 window vtail vdda vssa homing_group ldegen=240u rtap=31k ctap=44f
 xcmp2_2 hi2 lo2 cm clk step2 window vtail vdda vssa homing_group ldegen=240u rtap=31k ctap=44f
-xcmp2_3 hi2 lo2 cm clk step2 window vtail vdda vssa homing_group ldegen=240u rtap=31k ctap=44f
 
 * comparator 3: +2VT, references on hi4 and lo4, four units from the centre
 xcmp3_1 hi4 lo4 cm clk step3 window vtail vdda vssa homing_group ldegen=480u rtap=56k ctap=44f
 xcmp3_2 hi4 lo4 cm clk step3 window vtail vdda vssa homing_group ldegen=480u rtap=56k ctap=44f
-xcmp3_3 hi4 lo4 cm clk step3 window vtail vdda vssa homing_group ldegen=480u rtap=56k ctap=44f
 
 * The 1 TOhm node shunt is the slicer bench's, against solver stops at the clock edges.
 .options method=gear reltol=1e-4 rshunt=1e12 klu
@@ -148,16 +139,16 @@ alter vlo4 dc = $&lo4
 alter vhi4 dc = $&hi4
 destroy all
 
-* loop records: twelve groups of centre comparators, three of each other
+* loop records: six groups of centre comparators, two of each other
 set saved = ( )
-foreach group 1 2 3 4 5 6 7 8 9 10 11 12
+foreach group 1 2 3 4 5 6
   foreach unit 1 2 3 4 5 6 7 8 9 10
     set record = xcmp1_{$group}.xloop{$unit}.diff
     set saved = ( $saved $record )
   end
 end
 foreach kind 0 2 3
-  foreach group 1 2 3
+  foreach group 1 2
     foreach unit 1 2 3 4 5 6 7 8 9 10
       set record = xcmp{$kind}_{$group}.xloop{$unit}.diff
       set saved = ( $saved $record )

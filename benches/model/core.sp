@@ -1,4 +1,4 @@
-majnull model: 120 LNAs and first 6 dB stages at their chain common modes
+majnull model: 60 LNAs and first 6 dB stages at their chain common modes
 
 * Run after chain.sp in the same folder (see there): ngspice -b PROJECT/benches/model/core.sp
 * The sink's voltage and the LNA input's common mode come from the chain's operating.raw. The
@@ -30,7 +30,7 @@ xcore10 inp inn pga1_10p pga1_10n vtail g l1 l1b l2 l2b l3 l3b p1 p1b p2 p2b p3 
 + core
 .ends
 
-* twelve groups, 120 cores
+* six groups, 60 cores
 xgroup1 in_lnap in_lnan vtail gain lna_x1 lna_x1b lna_x2 lna_x2b lna_x3 lna_x3b
 + pga_x1 pga_x1b pga_x2 pga_x2b pga_x3 pga_x3b vdda vssa core_group
 xgroup2 in_lnap in_lnan vtail gain lna_x1 lna_x1b lna_x2 lna_x2b lna_x3 lna_x3b
@@ -42,18 +42,6 @@ xgroup4 in_lnap in_lnan vtail gain lna_x1 lna_x1b lna_x2 lna_x2b lna_x3 lna_x3b
 xgroup5 in_lnap in_lnan vtail gain lna_x1 lna_x1b lna_x2 lna_x2b lna_x3 lna_x3b
 + pga_x1 pga_x1b pga_x2 pga_x2b pga_x3 pga_x3b vdda vssa core_group
 xgroup6 in_lnap in_lnan vtail gain lna_x1 lna_x1b lna_x2 lna_x2b lna_x3 lna_x3b
-+ pga_x1 pga_x1b pga_x2 pga_x2b pga_x3 pga_x3b vdda vssa core_group
-xgroup7 in_lnap in_lnan vtail gain lna_x1 lna_x1b lna_x2 lna_x2b lna_x3 lna_x3b
-+ pga_x1 pga_x1b pga_x2 pga_x2b pga_x3 pga_x3b vdda vssa core_group
-xgroup8 in_lnap in_lnan vtail gain lna_x1 lna_x1b lna_x2 lna_x2b lna_x3 lna_x3b
-+ pga_x1 pga_x1b pga_x2 pga_x2b pga_x3 pga_x3b vdda vssa core_group
-xgroup9 in_lnap in_lnan vtail gain lna_x1 lna_x1b lna_x2 lna_x2b lna_x3 lna_x3b
-+ pga_x1 pga_x1b pga_x2 pga_x2b pga_x3 pga_x3b vdda vssa core_group
-xgroup10 in_lnap in_lnan vtail gain lna_x1 lna_x1b lna_x2 lna_x2b lna_x3 lna_x3b
-+ pga_x1 pga_x1b pga_x2 pga_x2b pga_x3 pga_x3b vdda vssa core_group
-xgroup11 in_lnap in_lnan vtail gain lna_x1 lna_x1b lna_x2 lna_x2b lna_x3 lna_x3b
-+ pga_x1 pga_x1b pga_x2 pga_x2b pga_x3 pga_x3b vdda vssa core_group
-xgroup12 in_lnap in_lnan vtail gain lna_x1 lna_x1b lna_x2 lna_x2b lna_x3 lna_x3b
 + pga_x1 pga_x1b pga_x2 pga_x2b pga_x3 pga_x3b vdda vssa core_group
 
 .control
@@ -70,7 +58,7 @@ destroy all
 
 * each stage's outputs, LNA then PGA1; only these are saved
 set saved = ( in_lnap in_lnan )
-foreach group 1 2 3 4 5 6 7 8 9 10 11 12
+foreach group 1 2 3 4 5 6
   foreach unit 1 2 3 4 5 6 7 8 9 10
     set lna = xgroup{$group}.xcore{$unit}.midp
     set pga = xgroup{$group}.pga1_{$unit}p

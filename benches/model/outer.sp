@@ -1,4 +1,4 @@
-majnull model: 120 of each later PGA stage at their chain common modes
+majnull model: 60 of each later PGA stage at their chain common modes
 
 * Run after chain.sp in the same folder (see there): ngspice -b PROJECT/benches/model/outer.sp
 * The sink's voltage and each stage input's common mode come from the chain's operating.raw.
@@ -92,7 +92,7 @@ xpga6_9 in6p in6n pga6_9p pga6_9n vtail g x1 x1b x2 x2b x3 x3b vdda vssa pga3 lu
 xpga6_10 in6p in6n pga6_10p pga6_10n vtail g x1 x1b x2 x2b x3 x3b vdda vssa pga3 lunit=0.84u
 .ends
 
-* twelve groups, 120 of each stage
+* six groups, 60 of each stage
 xgroup1 in_pga2p in_pga2n in_pga3p in_pga3n in_pga4p in_pga4n in_pga5p in_pga5n in_pga6p in_pga6n vtail gain
 + pga_x1 pga_x1b pga_x2 pga_x2b pga_x3 pga_x3b vdda vssa outer_group
 xgroup2 in_pga2p in_pga2n in_pga3p in_pga3n in_pga4p in_pga4n in_pga5p in_pga5n in_pga6p in_pga6n vtail gain
@@ -104,18 +104,6 @@ xgroup4 in_pga2p in_pga2n in_pga3p in_pga3n in_pga4p in_pga4n in_pga5p in_pga5n 
 xgroup5 in_pga2p in_pga2n in_pga3p in_pga3n in_pga4p in_pga4n in_pga5p in_pga5n in_pga6p in_pga6n vtail gain
 + pga_x1 pga_x1b pga_x2 pga_x2b pga_x3 pga_x3b vdda vssa outer_group
 xgroup6 in_pga2p in_pga2n in_pga3p in_pga3n in_pga4p in_pga4n in_pga5p in_pga5n in_pga6p in_pga6n vtail gain
-+ pga_x1 pga_x1b pga_x2 pga_x2b pga_x3 pga_x3b vdda vssa outer_group
-xgroup7 in_pga2p in_pga2n in_pga3p in_pga3n in_pga4p in_pga4n in_pga5p in_pga5n in_pga6p in_pga6n vtail gain
-+ pga_x1 pga_x1b pga_x2 pga_x2b pga_x3 pga_x3b vdda vssa outer_group
-xgroup8 in_pga2p in_pga2n in_pga3p in_pga3n in_pga4p in_pga4n in_pga5p in_pga5n in_pga6p in_pga6n vtail gain
-+ pga_x1 pga_x1b pga_x2 pga_x2b pga_x3 pga_x3b vdda vssa outer_group
-xgroup9 in_pga2p in_pga2n in_pga3p in_pga3n in_pga4p in_pga4n in_pga5p in_pga5n in_pga6p in_pga6n vtail gain
-+ pga_x1 pga_x1b pga_x2 pga_x2b pga_x3 pga_x3b vdda vssa outer_group
-xgroup10 in_pga2p in_pga2n in_pga3p in_pga3n in_pga4p in_pga4n in_pga5p in_pga5n in_pga6p in_pga6n vtail gain
-+ pga_x1 pga_x1b pga_x2 pga_x2b pga_x3 pga_x3b vdda vssa outer_group
-xgroup11 in_pga2p in_pga2n in_pga3p in_pga3n in_pga4p in_pga4n in_pga5p in_pga5n in_pga6p in_pga6n vtail gain
-+ pga_x1 pga_x1b pga_x2 pga_x2b pga_x3 pga_x3b vdda vssa outer_group
-xgroup12 in_pga2p in_pga2n in_pga3p in_pga3n in_pga4p in_pga4n in_pga5p in_pga5n in_pga6p in_pga6n vtail gain
 + pga_x1 pga_x1b pga_x2 pga_x2b pga_x3 pga_x3b vdda vssa outer_group
 
 .control
@@ -137,7 +125,7 @@ destroy all
 * one table a stage, since a word list holds only so many names; only these are saved
 foreach stage pga2 pga3 pga4 pga5 pga6
   set saved = ( in_{$stage}p in_{$stage}n )
-  foreach group 1 2 3 4 5 6 7 8 9 10 11 12
+  foreach group 1 2 3 4 5 6
     foreach unit 1 2 3 4 5 6 7 8 9 10
       set positive = xgroup{$group}.{$stage}_{$unit}p
       set negative = xgroup{$group}.{$stage}_{$unit}n
