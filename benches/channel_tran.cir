@@ -9,6 +9,12 @@
 * because every figure was made with it.
 .options reltol=1e-4 xtrtol=50 method=gear
 
+* truncation floor
+* ngspice checks every charge below chgtol against chgtol itself. The comparators' latch nodes
+* hold about 1 fC, so at the default 10 fC it stepped past their 40 ps regeneration at balance
+* and Newton diverged. At 1 fC the check follows the latch.
+.options chgtol=1e-15
+
 * supplies, ramped over 5 us
 vdda vdda 0 pwl(0 0 5u {vdd})
 vddd vddd 0 pwl(0 0 5u {vddd})

@@ -430,3 +430,27 @@ Figures come from schematic simulations at the typical corner unless the entry s
        dropped: its codes left every stage linear, but the noise at the comparator in the 43 dB
        state came out 5.8 mV against 7.2 mV at the search's codes on the same sample, so the
        noise depends on where the trims sit.
+   * - Receive at tt on locked sample 2 of seed 7 stopped with "timestep too small" at
+       31.876 us, 0.9 ns after a rising clock edge, while PGA6 was tracked.
+     - Traced with a copy of the kit's PSP model, compiled outside the project, that prints
+       every Newton iterate past 2 V. The centre comparator's StrongARM outputs settled at
+       balance, both near 0.52 V and 1.6 mV apart, 0.6 ns after the edge. ngspice checks every
+       charge below chgtol (10 fC by default) against chgtol itself, and the latch nodes hold
+       about 1 fC, so the truncation check did not see the split and let the steps grow to 54,
+       64 and 94 ps, longer than the latch's regeneration of about 40 ps. Under those steps the
+       split went from -1.6 to -0.1, +6.7 and +205 mV, a change of sign that the latch cannot
+       make. In the next step, of 98.5 ps, the matrix was nearly singular along the difference
+       of ``out_l`` and ``out_r``. The first Newton update took ``out_l`` to +48.9 kV and
+       ``out_r`` to -53.0 kV, the second to 1.1 MV, and the third gave NaN, from which every
+       shorter retry started. The same overshoot, of 2 to 33 V, had recovered in ten earlier
+       cycles of that run.
+     - The channel fixture sets chgtol to 1 fC, and the sample 2 deck then had no iterate past
+       2 V up to 31.95 us. This is a workaround in the bench, because the circuit did not cause
+       the stop. A tail switch of 0.5 or 6 um instead of 2 um, or 30 or 100 fF across the latch
+       outputs (with 10 or 20 fF across the SR latch), still overshot in 11 to 49 cycles of the
+       same deck, and the capacitors only moved the overshoot into the SR latch. The fix costs
+       time. The nominal deck took 15,551 time points to 32 us against 11,166 before. On the
+       sample 2 deck, chgtol 3 fC cost 17 % more time points and still overshot once, and
+       xtrtol 7 instead of 50 had no overshoot at 45 % more. Receive at tt then ran through
+       with 0 bit errors on seed 7 (eyes of 172.1 mV nominal, 198.7 and 162.6 mV on the two
+       samples).
