@@ -30,11 +30,11 @@ iref 0 iref dc {iref}
 riref 0 iref 100meg
 ciref iref 0 1p
 
-* 4 MHz clock, rising first at 4.625 us and every 250 ns after
-* The clock starts at the first edge after reset is released, because the controller and every
-* comparator clock are held until then, and the 18 cycles of the supply ramp cost 5 % of a run.
+* 4 MHz clock, rising at 125 ns and every 250 ns after
+* The co-simulated controller applies its reset only on a clock edge or an edge of RST_N, and
+* RST_N is low from the start, so the clock must run during reset.
 .include benches/clock.cir
-xclock clk bench_clock start=4.625u period=250n level={vddd}
+xclock clk bench_clock start=125n period=250n level={vddd}
 
 * reset released at 90 % of VDDA
 vreset reset 0 pwl(0 0 4.5u 0 4.502u {vddd})
