@@ -11,7 +11,7 @@
 
 * truncation floor
 * ngspice checks every charge below chgtol against chgtol itself. The comparators' latch nodes
-* hold about 1 fC, so at the default 10 fC it stepped past their 40 ps regeneration at balance
+* hold a few fC, so at the default 10 fC it stepped past their 40 ps regeneration at balance
 * and Newton diverged. At 1 fC the check follows the latch.
 .options chgtol=1e-15
 

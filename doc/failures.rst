@@ -436,7 +436,7 @@ Figures come from schematic simulations at the typical corner unless the entry s
        every Newton iterate past 2 V. The centre comparator's StrongARM outputs settled at
        balance, both near 0.52 V and 1.6 mV apart, 0.6 ns after the edge. ngspice checks every
        charge below chgtol (10 fC by default) against chgtol itself, and the latch nodes hold
-       about 1 fC, so the truncation check did not see the split and let the steps grow to 54,
+       a few fC, so the truncation check did not see the split and let the steps grow to 54,
        64 and 94 ps, longer than the latch's regeneration of about 40 ps. Under those steps the
        split went from -1.6 to -0.1, +6.7 and +205 mV, a change of sign that the latch cannot
        make. In the next step, of 98.5 ps, the matrix was nearly singular along the difference
@@ -451,6 +451,8 @@ Figures come from schematic simulations at the typical corner unless the entry s
        same deck, and the capacitors only moved the overshoot into the SR latch. The fix costs
        time. The nominal deck took 15,551 time points to 32 us against 11,166 before. On the
        sample 2 deck, chgtol 3 fC cost 17 % more time points and still overshot once, and
-       xtrtol 7 instead of 50 had no overshoot at 45 % more. Receive at tt then ran through
-       with 0 bit errors on seed 7 (eyes of 172.1 mV nominal, 198.7 and 162.6 mV on the two
-       samples).
+       xtrtol 7 instead of 50 had no overshoot at 45 % more. With the fix, receive at tt ran
+       through with 0 bit errors on seeds 7 and 21 (nominal and both samples) and on both
+       samples of seed 22 (eyes of 162.6 to 206.0 mV), and calibrate at tt ran through on both
+       samples of seed 7 (147 cycles, residuals of 13.3 and 12.3 uV). The calibrate bench on
+       the locked samples was not run again.
