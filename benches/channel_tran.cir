@@ -2,12 +2,10 @@
 
 * solver tolerances
 * The controller's XSPICE devices make ngspice drop trtol from 7 to 1, and xtrtol sets it back.
-* At 50 the calibrate bench read the same codes, cycles and residual (within 0.0001 uV) as at 20
-* on both locked samples at tt, and at 20 the same as at 7 at slow_cold and fast_hot. reltol
-* stays at 1e-4 because that bench reads microvolts; at 1e-3 the search chose other codes. Gear
-* integration was chosen against the solver stops that the clock below now prevents, and stays
-* because every figure was made with it. reltol 1e-3 with xtrtol 50 let the centre comparator
-* decide low on +300 mV during the search.
+* At 50 the calibrate bench read the same codes, cycles and residual as at 20 on both locked
+* samples at tt, and at 20 the same as at 7 at slow_cold and fast_hot. reltol is 1e-4 because the
+* calibrate bench reads microvolts; benches that read no microvolts set their own. Gear
+* integration stays because every figure was made with it.
 .options reltol=1e-4 xtrtol=50 method=gear
 
 * truncation floor

@@ -7,8 +7,9 @@
 * cycles, from the middle of a low phase: at the start of a repeating source's period ngspice
 * can find the time one rounding error short of a full period and miss the next breakpoint, and
 * mid-low that breakpoint is a quarter period away. Every breakpoint cuts the next step to a
-* tenth, so corners inside the edges and a repeat in every cycle cost about a third of the
-* channel's timepoints.
+* tenth of the last one. Corners at 30, 50 and 70 % of each edge took 30 % of the channel's
+* time points over its first 24 us (7,847 against 5,500), and a repeat in every cycle cost six
+* more a cycle.
 .subckt bench_clock clk start=125n period=250n level=1.2
 vsource source 0 pwl(0 0
 + {period/4} 0 {period/4+0.5n} {level} {period*3/4} {level} {period*3/4+0.5n} 0
