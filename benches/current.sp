@@ -9,12 +9,6 @@ majnull current: mean analog supply current with the comparators clocked
 .include benches/channel_tran.cir
 .model majnull_logic d_cosim(simulation="$ROOT/build/cosim/majnull_cosim.so" delay=100p)
 
-* solver tolerance
-* Nothing here is read below a millivolt, so reltol is 1e-3, over the fixture's 1e-4. With the
-* latch followed by chgtol, the centre comparator then made the same search decisions as at 1e-4
-* except within a few millivolts of its threshold.
-.options reltol=1e-3
-
 * photodiode ambient current
 ipd vdda in dc 100n
 

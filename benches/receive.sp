@@ -9,12 +9,6 @@ majnull receive: 32 Manchester bits at 100 kOhm and 43 dB after power-up calibra
 .include benches/channel_tran.cir
 .model majnull_logic d_cosim(simulation="$ROOT/build/cosim/majnull_cosim.so" delay=100p)
 
-* solver tolerance
-* Nothing here is read below a millivolt, so reltol is 1e-3, over the fixture's 1e-4. With the
-* latch followed by chgtol, the centre comparator then made the same search decisions as at 1e-4
-* except within a few millivolts of its threshold.
-.options reltol=1e-3
-
 * photocurrent: 100 nA of ambient, 14 nA on-level, PRBS7 Manchester at 1 Mbit/s from 2 us after CAL_DONE
 .include benches/stimulus/receive.inc
 
