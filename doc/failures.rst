@@ -513,3 +513,44 @@ Figures come from schematic simulations at the typical corner unless the entry s
        samples of seed 22 (eyes of 162.6 to 206.0 mV), and calibrate at tt ran through on both
        samples of seed 7 (147 cycles, residuals of 13.3 and 12.3 uV). The calibrate bench on
        the locked samples was not run again.
+   * - The channel benches cost as much after the first cut's speed-ups as before them: about
+       70 to 100 time points a clock cycle even while nothing but a counter moved.
+     - Breakpoints, not the circuit, set the steps. After every breakpoint ngspice cuts the next
+       step to a tenth of the last one and then doubles it at most each step, so each of the
+       bench clock's four corners an edge cost about four points and the end of each edge about
+       eleven more to grow back to 20 ns. The repeat of the clock's PWL in every cycle added a
+       breakpoint mid-low worth six points.
+     - The clock keeps a breakpoint at the start and at the end of each edge only and repeats
+       every four cycles: 5,500 time points over the first 24 us of the calibrate run at tt
+       against 7,847, with the same decisions and the chain output within 15 uV. A maximum step
+       of 62.5 ns instead of 20 ns saved 6 % more but moved the output by 0.42 mV, and was
+       dropped.
+   * - Started at the first edge after reset, to spare the 18 cycles of the supply ramp, the
+       clock left the controller unreset: every code started at 000 and the calibrate bench
+       found no change in the LNA's code.
+     - The co-simulated controller evaluates its asynchronous reset only on an event, and RST_N
+       is low from the start, so without clock edges during reset no event reached it.
+     - The clock runs from 125 ns again.
+   * - reltol 1e-3 in the receive, receive_noisy and current benches, which read nothing below a
+       millivolt, failed twice.
+     - With chgtol at its default, the centre comparator decided low on +300 mV at the chain
+       output during the search (24 us window at tt). With chgtol at 1 fC it decided as at 1e-4
+       except within a few millivolts of its threshold, and halved the Newton iterations, but the
+       receive and current runs stopped with "timestep too small" at 25.63 us, just after a
+       rising clock edge, and receive_noisy at 98.88 us.
+     - Every channel bench stays at the fixture's reltol of 1e-4.
+   * - With the latch integrated at chgtol 1 fC, the calibrate bench read the residual of locked
+       sample 2 at tt one ramp step away: 13.47 uV against 2.64 uV, with the same codes.
+     - At the default chgtol the truncation check did not follow the centre comparator's latch,
+       so a decision within about 1.4 mV of its threshold at the chain output (one ramp step of
+       10 uV at the input) was the integrator's. Sample 1 read 2.38 uV at both settings.
+     - None needed; the earlier figure was the solver's, and the row's 60 uV limit holds both.
+   * - With 120 instances of every stage and of the centre comparator and 30 of each outer
+       comparator, the model bench took 392 s a run alone at tt, against 124 s with 30 centre
+       comparators, and its twelve runs in CI (six for the planted trim fault) would have added
+       about 50 core-minutes.
+     - Every deck's cost follows its instance count, each starts with a full gmin-stepping
+       operating point, and the comparator loops (210 comparators) took 210 to 260 s.
+     - 60 instances of every stage and of the centre comparator, and 20 of each outer one: about
+       320 s a run at tt with seven other runs beside it. A 30-instance sigma can be half the
+       true one on one draw in about 10,000; at 60 that takes about 5.5 standard errors.
