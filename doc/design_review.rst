@@ -240,3 +240,141 @@ Review of the first cut
        on fast_hot sample 1 (+2VT at 134 mV) and tt sample 1 (its +2VT comparator toggled near
        threshold, so the bench withheld the run). At fast_hot the ladder's +2VT tap itself sits
        at 170 to 181 mV, on the row's floor. Offset sigma from 30 instances: not measured.
+
+Review of the modes and the repairs after the specification
+-----------------------------------------------------------
+
+This review read the plan for automatic gain and offset control with a numpy model of both loops
+stepped one update window at a time. Every fix below is in the plan, and none of the modes is built
+yet: both loops, the AOC cell and their rows come in a later step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - 15
+     - A 14 uA on level from 100 kOhm and 43 dB takes 21 windows with fine steps first, and every
+       on level above 1.6 uA needs more than 14.
+     - high
+     - A two-phase search: 20 dB sense steps first, then 3 dB PGA steps.
+     - The model's sweep of on levels from 14 nA to 14 uA (project row) and the recorded
+       transistor acquisition at 14 uA. Not built yet.
+   * - 16
+     - A bang-bang AGC on D3 dithers between two states and leaves the data comparator 3.8 sigma
+       of noise margin at 40 dB, against 6.5 sigma at a fixed 43 dB.
+     - high
+     - Settled states that keep the fixed state's margin: the data threshold near the middle of
+       the worst eye, or a dead zone of one step.
+     - The model's 10^5 bits at 14 nA with 1.8 nA rms, loops on and off (project row). Not built
+       yet.
+   * - 17
+     - An ambient step of +100 nA lifts the off level past +VT, the AOC creeps 1 nA a window and
+       the AGC steps down 12 dB meanwhile: about 220 bit periods are lost.
+     - high
+     - A window whose lowest sample is above +VT or below -VT/2 is an off-level error: the AGC
+       holds and the AOC steps large; the AGC starts after the AOC's first search.
+     - The model and one transistor run through ambient steps of +100 and -100 nA and a start-up
+       at 250 nA. Not built yet.
+   * - 18
+     - With the update period lengthened, a 10 dB fade in 100 us puts the on level at +VT before
+       the first update.
+     - medium
+     - The long period holds only while the level is steady.
+     - The model's fades in both directions at both update periods (project row). Not built yet.
+   * - 19
+     - A transistor acquisition across many gain states needs all twelve states calibrated, about
+       88 minutes a run in CI.
+     - high
+     - The long transistor runs are make targets with recorded results; CI holds the model's
+       rows, the cocotb bench of both loops and one short transistor run.
+     - The README's CPU table. Not built yet.
+
+Review of the built specification
+---------------------------------
+
+This review read the landed channel (netlists, controller, model, block decks, plots, pending list
+and CI record), reran CI in a fresh clone and ran some benches on a mismatch seed that the project
+had never used.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - 20
+     - The centre comparator's 30-instance offset sigma was 4.49 mV on sample 1 and 2.29 mV on
+       sample 2 at tt, 4.12 mV pooled over eight seeds, so sample 2 fed the model half the real
+       spread.
+     - medium
+     - The model bench simulates 60 instances of every stage and of the centre comparator, and
+       20 of each outer comparator, and writes every comparator's offset to
+       ``comparator_offsets.txt``. The centre comparator's spread is still over its 3 mV budget,
+       which the slicer's redesign takes up.
+     - The model bench's ``comparator0_offset_sigma_mv`` to ``comparator3_offset_sigma_mv``;
+       ``comparator_offset`` stays in ``signoff/pending``. {{F20}}
+   * - 21
+     - model/blocks.py wrote four SPICE decks from Python strings, so a designer could not read
+       or run a model deck by itself.
+     - medium
+     - Plain decks in ``benches/model/`` (chain, stages, comparators, preamplifier) that include
+       the corner's header and netlist and load the chain's operating point from
+       ``operating.raw``; Python copies the header and netlist, runs the decks and reads their
+       tables. The calibrate bench's block simulation runs the same stage decks.
+     - The decks run alone from a folder with ``header.spice``, ``cells.spice`` and a
+       ``.spiceinit`` (each deck's first comment says how); ``tests/test_blocks.py`` checks that
+       no model file writes SPICE. The receive benches' photocurrent table is still written by
+       ``meas/stimulus.py``. Built for the model.
+   * - 22
+     - CI's cost depended on the machine: 26 minutes in one fresh clone, 43 in the project's
+       record, and a 2-core machine would need over two hours.
+     - high
+     - One channel transient for each corner and sample could not be built: the locked rows
+       name the figures of three benches (``calibrate``, ``receive`` and ``current``), and a
+       bench's figures carry its name. The cost was cut inside each run instead: a clock with
+       fewer breakpoints, a balance search that solves each state once, a looser placement in
+       the flow.
+     - The README's CPU table. {{F22}}
+   * - 23
+     - The input-referred noise at 100 kOhm rose about 5 % near 400 kHz at tt, the signature of
+       a loop with some peaking.
+     - low
+     - The loop was the replica-bias servo, with 18 to 30 degrees of phase margin that the old
+       stability bench did not see. The bench opens the loop by double injection, and the
+       servo's Miller capacitor has a 200 kOhm nulling resistor (1.2 pF).
+     - Rows ``servo_stability`` (at least 60 degrees) and ``servo_gain_margin`` (project, at
+       least 10 dB) at every corner, ``bias_startup``, and the datasheet's note on the servo.
+       {{F23}}
+   * - 24
+     - offset_at_comparator sat at 4.04 to 4.63 mV against 5 mV, reached 5.39 mV at slow_cold on
+       a seed the project never ran, and the trim-weight fault was caught at one run only.
+     - high
+     - Not built yet: a narrower chain bandwidth during calibration or more reads inside the 160
+       cycles, and the fault moved to a stage where half an MSB leaves the range short.
+     - Row ``offset_at_comparator`` and a 4 mV project row. Not built yet. {{F24}}
+   * - 25
+     - Both failing project rows fail from the circuit's structure: the servo fixes gm while
+       the gain also depends on r_o, and the outer preamplifiers gain about 0.7 at their
+       thresholds.
+     - high
+     - Not built yet: a servo that holds gain, preamplifiers balanced at their threshold, and a
+       sink sized for any seed.
+     - Rows ``gain_43db``, ``threshold_*`` and ``sink_error``. Not built yet; the first two stay
+       in ``signoff/pending``.
+   * - 26
+     - Receive at tt on sample 2 of seed 7 stopped with "timestep too small" at 31.876 us.
+     - high
+     - The truncation check did not follow the centre comparator's latch, whose nodes hold a few
+       fC against ngspice's default chgtol of 10 fC, and stepped past its regeneration at
+       balance; Newton then diverged to NaN. The channel fixture sets chgtol to 1 fC. No change
+       to the latch removed it (Design failures).
+     - Receive at tt on seeds 7, 21 and 22 and calibrate on seed 7 ran through (Design
+       failures), and so did every channel run of CI. {{F26}}
