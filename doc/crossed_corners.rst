@@ -71,9 +71,11 @@ Results
 -------
 
 The figures below come from one ``make crossed`` run of commit 73bad83, on the nominal devices
-only. Its circuits and bench clock are those of the CI run in the README, where the clock has
-since moved into a shared subcircuit. Rows with mismatch samples print no verdict in such a
-run, so their figures below come from the benches' logs.
+only. The bench clock has since moved into a shared subcircuit, and the servo has since got its
+nulling resistor and 1.2 pF Miller capacitor, so the ``servo_stability`` and ``bias_startup`` rows
+come from a ``signoff sim`` run of the stability and startup benches at the eight crossings on
+commit 61044e5. Rows with mismatch samples print no verdict in such a run, so their figures below
+come from the benches' logs.
 
 .. list-table::
    :header-rows: 1
@@ -109,12 +111,12 @@ run, so their figures below come from the benches' logs.
      - slow_passives_fast, above the row
    * - servo_stability
      - at least 60 degrees
-     - 84.3 to 92.2 degrees
-     - slow_hot_low
+     - 63.5 to 73.6 degrees
+     - fast_cold_high
    * - bias_startup
      - at most 20 us
-     - 6.37 to 9.23 us
-     - slow_cold_high
+     - 4.61 to 5.47 us
+     - slow_hot_low
    * - sink_error
      - at most 1 nA
      - 0.39 to 0.65 nA
@@ -163,13 +165,11 @@ What failed
 - The chain gain reads 44.04 dB at slow_passives_fast, above the 42 to 44 dB of ``gain_43db``.
   That row is already open at the locked corners for the same cause (each stage's output
   resistance follows the tail current), so the case is listed under it.
-- The servo's start-up took 9.23 us at slow_cold_high, against the controller's wait of 48 cycles
-  (12 us).
 
 Calibrate at the crossings
 --------------------------
 
-The calibrate bench ran at xtrtol 50 on the nominal devices, with the bench clock of the CI run.
+The calibrate bench ran at xtrtol 50 on the nominal devices, with the bench clock of commit 73bad83.
 
 .. list-table::
    :header-rows: 1

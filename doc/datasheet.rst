@@ -12,7 +12,7 @@ Every figure below names the run that made it and its view: schematic transistor
 extracted core (LNA and first 6 dB stage with their trims), the extracted core alone, the error
 model with parameters from block simulations, the RTL, or the routed logic. The results table
 (``results.rst``) and the three plots are written by ``meas/datasheet.py`` from the output of the
-CI run of commit 667cfd4, and the layout picture by ``layout/picture.py`` from the core's GDS.
+CI run of commit 61044e5, and the layout picture by ``layout/picture.py`` from the core's GDS.
 
 Pins
 ----
@@ -128,11 +128,21 @@ cycle as the gain bits, so the chain sees one step.
 Calibration
 -----------
 
-You release RST_N once VDDA has reached 90 % of its value; the controller then waits 48 cycles,
-which cover the bias servo's start-up (at most 8.2 us at the three corners), before it trims. Set
-GAIN and CAL_ALL before that wait ends, because the controller reads them once, as the search
-starts. Once CAL_DONE is high you take data from D[2], and you can change GAIN and SENSE at any
-time. A state that was not calibrated keeps every stage at its mid code.
+IBIAS must be present before VDDA rises. You release RST_N once VDDA has reached 90 % of its
+value, and the controller then waits 48 cycles (12 us) before it trims. The wait covers the bias
+servo's start-up when IBIAS is present as VDDA rises. After a 10 us ramp every tail then settles
+within 2 % at most 5.29 us after VDDA passes 90 %, at the three corners (row
+``bias_startup``, schematic, CI run of commit 61044e5). If IBIAS rises together with a 1 us VDDA
+ramp, the tails are still settling at fast_hot when the search starts. A copy of the startup bench
+with that ramp, run by hand on the same commit, settles 14.4 us after the 90 % point there
+(schematic). Set GAIN and CAL_ALL before the wait ends, because the controller reads them once, as
+the search starts. Once CAL_DONE is high you take data from D[2], and you can change GAIN and SENSE
+at any time. A state that was not calibrated keeps every stage at its mid code.
+
+The codes null the offset at the temperature at which they were found and do not follow it, so
+calibrate again (pulse RST_N) after the die temperature has changed. Each trim cancels its pair's
+threshold mismatch with an IR drop in the stage's load, which scales with the tail current, and
+the servo moves the tail current with temperature.
 
 While it calibrates, the channel shorts the LNA inputs together, selects 1 kOhm, keeps the
 ambient sink on, cuts IN off, and clocks only the centre comparator. Each stage has a 3-bit
@@ -147,7 +157,7 @@ take 48 + 12 x 147 = 1,812 to 48 + 12 x 159 = 1,956 cycles after reset, at most 
 .. figure:: calibration.png
 
    Calibration of the 43 dB state on the transistors, schematic with the extracted core, tt,
-   mismatch sample 1, CI run of commit 667cfd4: chain output and the seven codes.
+   mismatch sample 1, CI run of commit 61044e5: chain output and the seven codes.
 
 Performance
 -----------
@@ -158,18 +168,18 @@ Offset
 ------
 
 Before trim, with every code at the mid code, the input-referred offset at the 10 dB state has a
-sigma of 2.3 to 3.4 mV (3.0 and 2.6 mV on the two samples at tt). After calibration, 99 % of the
-draws leave less than 186 to 391 uV at the input in that state (279 and 256 uV at tt). Both
+sigma of 2.6 to 3.5 mV (3.2 and 2.8 mV on the two samples at tt). After calibration, 99 % of the
+draws leave less than 197 to 378 uV at the input in that state (295 and 280 uV at tt). Both
 figures come from the error model's 200 draws at each corner and sample, in the model bench of
-the CI run of commit 667cfd4. At 43 dB the transistors' residual after calibration is 2.39 to 11.91 uV at the input
-(row ``offset_residual``, schematic with the extracted core, same run). The residual at the
-centre comparator, the chain output plus the comparator's own offset, is held within 5 mV over
-all twelve states in 99 % of the draws (row ``offset_at_comparator``).
+the CI run of commit 61044e5. At 43 dB the transistors' residual after calibration is 2.73 to
+13.31 uV at the input (row ``offset_residual``, schematic with the extracted core, same run). The
+residual at the centre comparator, the chain output plus the comparator's own offset, is held
+within 5 mV over all twelve states in 99 % of the draws (row ``offset_at_comparator``).
 
 .. figure:: model_residuals.png
 
    Each draw's worst residual at the centre comparator over the twelve states, error model,
-   200 draws for each corner and mismatch sample, CI run of commit 667cfd4.
+   200 draws for each corner and mismatch sample, CI run of commit 61044e5.
 
 Frequency response and noise
 ----------------------------
@@ -177,7 +187,7 @@ Frequency response and noise
 .. figure:: response.png
 
    Transimpedance at the 10 kOhm setting and input-referred noise current density at 100 kOhm,
-   43 dB state, tt, schematic with the extracted core, CI run of commit 667cfd4.
+   43 dB state, tt, schematic with the extracted core, CI run of commit 61044e5.
 
 Area and supply
 ---------------
@@ -218,10 +228,11 @@ These rows are not met, and are listed with their best figures and three recorde
 the design's failure notes:
 
 - ``gain_43db``: the chain gain in the 43 dB state holds 42.21 to 44.42 dB on the nominal devices,
-  but the locked mismatch samples reach 41.76 and 45.62 dB.
+  but the locked mismatch samples reach 41.22 and 45.32 dB (CI run of commit 61044e5).
 - ``threshold_high``: the +2VT comparator reads 134.0 mV on fast_hot sample 1 against a 170 mV
   floor, and on tt sample 1 it toggles near its threshold, so that run's thresholds are withheld.
   Every nominal threshold is inside its row at every corner.
 
-The centre comparator's offset sigma over 30 instances is 2.3 to 4.6 mV against the plan's 3 mV
-budget. Calibration nulls it with the chain's offset, and ``offset_at_comparator`` holds the sum.
+The centre comparator's offset sigma over 60 instances is 4.09 to 4.29 mV against the plan's 3 mV
+budget (model bench, both samples at the three corners, CI run of commit 61044e5). Calibration
+nulls it with the chain's offset, and ``offset_at_comparator`` holds the sum.

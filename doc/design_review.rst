@@ -28,7 +28,7 @@ First review
      - The sink is on at every setting, mirrored from IBIAS through a long-L cascoded mirror, and
        the residual is read at 1 kOhm with the sink on.
      - Row ``sink_error`` (bias bench, at most 1 nA, every corner), rows ``receive`` and
-       ``receive_noisy``, and the calibrate bench's read at 1 kOhm. 0.04 to 0.53 nA on the nominal
+       ``receive_noisy``, and the calibrate bench's read at 1 kOhm. 0.04 to 0.65 nA on the nominal
        devices and both samples at every corner, met (finding 12). Receive rows met.
    * - 2
      - With a constant IBIAS the chain gain moves 4.6 dB down at fast_hot and 2.6 dB up at
@@ -37,8 +37,8 @@ First review
      - A replica-bias servo sets every tail so that a replica device's gm equals 1/R_ref; each
        stage's gain becomes a ratio of rppd resistors.
      - Rows ``servo_stability``, ``bias_startup`` and ``gain_43db`` (within 1 dB of 43 dB at every
-       corner), and ``receive`` at every corner. Phase margin 84.4 to 91.3 degrees and start-up 7.53
-       to 8.15 us, met. Receive met at every corner. ``gain_43db`` is open on one mismatch sample
+       corner), and ``receive`` at every corner. Phase margin 68.0 to 70.6 degrees and start-up 4.75
+       to 5.29 us, met. Receive met at every corner. ``gain_43db`` is open on one mismatch sample
        (finding 11).
    * - 3
      - The data comparator's threshold is scaled by the ratio of its pairs' gm, and its own offset
@@ -61,7 +61,7 @@ First review
        mV rms at the comparator at 43 dB. The first search (votes of up to nine reads on PGA3 to
        PGA6) left 5.5 and 7.2 mV in the model (Design failures).
      - Rows ``calibration_cycles`` (147 in all six calibrate runs), ``offset_at_comparator``
-       (4.04 to 4.63 mV, model, both samples at every corner) and ``logic_bench`` (its noisy
+       (3.50 to 4.29 mV, model, both samples at every corner) and ``logic_bench`` (its noisy
        case at 8 mV rms); the controller's Icarus testbench (alternating decisions take 159
        cycles). Met.
    * - 5
@@ -124,8 +124,8 @@ Second review
      - The controller waits 48 clock cycles (12 us) after reset before its first trim, outside
        the 160-cycle count. The calibrate and receive benches release RST_N at 90 % of VDDA.
      - The controller's testbench checks the wait; row ``bias_startup`` bounds the settling at
-       20 us. Fixed. Start-up settles within 8.2 us at the locked corners and 9.2 us at the
-       crossed ones, against the 12 us wait.
+       20 us. Fixed. Start-up settles within 5.29 us at the locked corners and 5.47 us at
+       the crossed ones, against the 12 us wait, when IBIAS is present as VDDA rises (finding 27).
    * - 2
      - Pooling all 2,400 residuals in one percentile lets over 10 % of chips fail in the 43 dB
        state while the figure passes.
@@ -152,7 +152,7 @@ Second review
        the short.
      - The calibrate bench keeps 1.4 uA of signal on IN through calibration; row
        ``offset_residual``. Fixed. The residual's common sign came from VB moving under the light
-       (finding 10); with VB held by a follower it is 2.39 to 11.91 uV on both samples at every
+       (finding 10); with VB held by a follower it is 2.73 to 13.31 uV on both samples at every
        corner.
 
 Review of the first cut
@@ -378,3 +378,9 @@ had never used.
        to the latch removed it (Design failures).
      - Receive at tt on seeds 7, 21 and 22 and calibrate on seed 7 ran through (Design
        failures), and so did every channel run of CI. {{F26}}
+   * - 27
+     - With IBIAS rising with a 1 us VDDA ramp, the tails settle 14.4 us after the 90 % point
+       at fast_hot, past the 12 us wait.
+     - low
+     - The datasheet asks for IBIAS before VDDA rises.
+     - Hand-run startup copies (Design failures).

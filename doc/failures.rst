@@ -554,3 +554,18 @@ Figures come from schematic simulations at the typical corner unless the entry s
      - 60 instances of every stage and of the centre comparator, and 20 of each outer one: about
        320 s a run at tt with seven other runs beside it. A 30-instance sigma can be half the
        true one on one draw in about 10,000; at 60 that takes about 5.5 standard errors.
+   * - The datasheet said that the 48-cycle wait covers the servo's start-up, at most 8.2 us at
+       the three corners, and its results gave the servo 84.4 to 91.3 degrees and a start-up of
+       7.53 to 8.15 us. All three figures came from the CI run of commit 667cfd4, before the
+       servo got its nulling resistor and 1.2 pF Miller capacitor.
+     - The documents were not regenerated after the compensation changed, and the sentence left
+       out the startup bench's conditions: a 10 us ramp with IBIAS present from the start.
+       Copies of that bench with a 1 us ramp, run by hand on commit 61044e5, settle 9.44 us
+       after the 90 % point at fast_hot with IBIAS present from the start. With IBIAS rising
+       together with VDDA they settle after 11.06, 9.90 and 14.37 us at tt, slow_cold and
+       fast_hot, so at fast_hot the search starts 2.4 us before the tails have settled.
+     - The datasheet asks for IBIAS before VDDA rises, gives the bench's conditions, and quotes
+       ``bias_startup`` and ``servo_stability`` from the CI run of commit 61044e5, as the README
+       does, and the crossed corners' two servo rows come from a rerun of their benches on that
+       commit. The datasheet also says that the codes hold only at the temperature at which they
+       were found. The circuit did not change.

@@ -33,7 +33,7 @@ II-D, moved from 2.5 V to 1.08 to 1.32 V.
 
 ## Results
 
-Every figure below comes from the CI run of commit 667cfd4: `signoff run signoff/majnull.toml` and
+Every figure below comes from the CI run of commit 61044e5: `signoff run signoff/majnull.toml` and
 `signoff run signoff/majnull_core.toml` in a fresh clone. The channel is simulated with every block
 as schematic transistors except the core (LNA and first 6 dB stage with their trims), which is the
 extracted layout (capacitance only). Rows marked model come from the numpy error model, whose
@@ -43,38 +43,39 @@ the two locked mismatch samples too.
 
 | row | limit | figure | view | state |
 |---|---|---|---|---|
-| offset_residual | at most 60 uV | 2.39 to 11.91 uV (two samples at each of three corners) | schematic | met |
-| offset_residual_stretch | at most 30 uV | 2.39 to 11.91 uV | schematic | stretch, met |
+| offset_residual | at most 60 uV | 2.73 to 13.31 uV (two samples at each of three corners) | schematic | met |
+| offset_residual_stretch | at most 30 uV | 2.73 to 13.31 uV | schematic | stretch, met |
 | calibration_cycles | at most 160 | 147 in all six runs | schematic | met |
-| model_agreement | at most 40 uV | 1.88 to 5.90 uV | model against schematic | met |
-| offset_at_comparator | at most 5 mV | 4.04 to 4.63 mV | model | met |
-| noise | at most 1.8 nA rms | 0.77 to 1.10 nA rms | schematic | met |
-| noise_stretch | at most 1.4 nA rms | 0.77 to 1.10 nA rms | schematic | stretch, met |
+| model_agreement | at most 40 uV | 0.25 to 4.09 uV | model against schematic | met |
+| offset_at_comparator | at most 5 mV | 3.50 to 4.29 mV | model | met |
+| noise | at most 1.8 nA rms | 0.76 to 1.09 nA rms | schematic | met |
+| noise_stretch | at most 1.4 nA rms | 0.76 to 1.09 nA rms | schematic | stretch, met |
 | bandwidth | at least 2.5 MHz | 3.23 to 3.96 MHz | schematic | met |
 | pga_step_6db | 5.4 to 6.6 dB | 6.04 to 6.28 dB | schematic | met |
 | pga_step_3db | 2.6 to 3.4 dB | 2.86 to 2.89 dB | schematic | met |
 | supply_current | at most 100 uA (tt) | 86.4 uA | schematic | met |
-| servo_stability | at least 60 degrees | 84.4 to 91.3 degrees | schematic | met |
-| bias_startup | at most 20 us | 7.53 to 8.15 us | schematic | met |
-| receive | 0 bit errors | 0 of 32 bits at tt (eye 172 mV), slow_cold (195 mV) and fast_hot (151 mV) | schematic | met |
+| servo_stability | at least 60 degrees | 68.0 to 70.6 degrees | schematic | met |
+| bias_startup | at most 20 us | 4.75 to 5.29 us after VDDA passes 90 % of a 10 us ramp, IBIAS present from the start | schematic | met |
+| receive | 0 bit errors | 0 of 32 bits at tt (eye 172 mV), slow_cold (196 mV) and fast_hot (151 mV) | schematic | met |
 | receive_noisy | 0 bit errors (tt) | 0 of 64 bits; eye 111 mV | schematic | met |
 | logic_bench | 0 failed tests | 0 of 6 cocotb tests | RTL | met |
 | logic_reset | 0 unknown outputs | 0 | RTL | met |
 | logic_routing | 0 violations | 0 | routed logic | met |
-| logic_setup_slack | at least 0 ns | 216.0 ns (slow; 218.4 ns fast) | routed logic | met |
-| logic_hold_slack | at least 0 ns | 0.103 ns (fast; 0.282 ns slow) | routed logic | met |
+| logic_setup_slack | at least 0 ns | 215.9 ns (slow; 218.4 ns fast) | routed logic | met |
+| logic_hold_slack | at least 0 ns | 0.127 ns (fast; 0.312 ns slow) | routed logic | met |
 | core_step_6db (core) | 5.4 to 6.6 dB | 5.99 to 6.10 dB | extracted core | met |
 | core DRC, LVS, extraction | clean, matched | 0 errors, matched; area 15,445 um2 | extracted core | met |
-| receive_mismatch (project) | 0 bit errors | 0 of 32 bits on both samples at tt (eyes 174 and 193 mV) | schematic | met |
-| trim_step_agreement (project) | at most 10 % | 3.44 to 4.20 % | model against schematic | met |
-| sink_error (project) | at most 1 nA | 0.04 to 0.53 nA (nominal and both samples, every corner) | schematic | met |
+| receive_mismatch (project) | 0 bit errors | 0 of 32 bits on both samples at tt (eyes 160 and 183 mV) | schematic | met |
+| trim_step_agreement (project) | at most 10 % | 3.14 to 5.79 % | model against schematic | met |
+| sink_error (project) | at most 1 nA | 0.04 to 0.53 nA on the samples (0.43 to 0.65 nA nominal), every corner | schematic | met |
 | vb_shift (project) | at most 10 mV | 3.18 to 5.74 mV | schematic | met |
 | vb_ringing (project) | at most 8.7 % | 0.09 to 0.68 % | schematic | met |
-| gain_43db (project) | 42 to 44 dB | 41.76 to 45.62 dB on the samples | schematic | open |
+| servo_gain_margin (project) | at least 10 dB | 14.8 to 19.5 dB | schematic | met |
+| gain_43db (project) | 42 to 44 dB | 41.22 to 45.32 dB on the samples (42.21 to 44.42 dB nominal) | schematic | open |
 | stage_pole_typical (project) | 10.5 to 13 MHz (tt) | 11.51 to 12.23 MHz | schematic | met |
 | stage_pole (project) | at least 9.5 MHz | 9.82 MHz lowest (slow_cold) | schematic | met |
 | threshold_low, _centre, _data, _high (project) | -50, 0, +100, +200 mV nominal | see below | schematic | open |
-| slicer_kick (project) | at most 100 uV | 0.41 to 10.35 uV | schematic | met |
+| slicer_kick (project) | at most 100 uV | 2.83 to 13.65 uV | schematic | met |
 | slicer_hold (project) | 0 decisions | 0 at every corner | schematic | met |
 
 The slicer's thresholds in that run, rising, in mV (rows: -65 to -35, -10 to 10, 80 to 120, 170
@@ -96,27 +97,34 @@ The calibrate bench reads the residual on a rising and a falling ramp of 10 uV a
 reports their mean. The ramp's decisions fall midway between multiples of 10 uV, so a residual
 near zero does not sit on a read. The residual is noise-free, because ngspice's devices are
 silent in a transient. The same bench also fits each stage's gain from the ramp and its offset
-from its own search, takes each stage's bit steps from a block simulation of four instances at
-the same corner and seed, and runs the model's search on them: `model_error_uv` is the difference
-between the model's residual and the transistors', and `trim_step_error_pct` the largest
-difference between a stage's trim step in the model and in the transistors' search. The model
-bench simulates 30 instances of every stage and of the centre comparator, and the chain's noise
-at the comparator in each gain state from `.noise` (an estimate, because ngspice has no periodic
-noise analysis). It then calibrates 200 mismatch draws in all twelve states with that noise, and
-takes each draw's worst residual at the comparator. The receive benches send Manchester bits at
-1 Mbit/s and read each chip from the data comparator's decision at its last clock edge; they also
-print the chain output's eye at those decisions (`eye_mv`). The slicer bench withholds its
-thresholds when a comparator fails its 1 mV overdrive run or toggles near its threshold.
+from its own search, takes each stage's bit steps as the mean over the model's stage decks (60
+instances of each stage) at the same corner and seed, and runs the model's search on them:
+`model_error_uv` is the difference between the model's residual and the transistors', and
+`trim_step_error_pct` the largest difference between a stage's trim step in the model and in the
+transistors' search. The model bench runs the plain decks in `benches/model/`: the chain at the
+43 dB codes with its stage poles and its noise at the comparator in each gain state from `.noise`
+(an estimate, because ngspice has no periodic noise analysis), 60 instances of every stage in two
+DC sweeps, the slicer's comparators in homing loops (60 centre comparators and 20 of each outer
+one) and the centre preamplifier's noise. The chain deck writes its common modes, the sink's
+voltage and the ladder taps to `operating.raw`, which the other decks load, so you can run each
+deck by hand from a folder that holds `header.spice`, `cells.spice` and a `.spiceinit` that loads
+the kit's OSDI models; each deck's first comment says how. Every comparator's offset goes to
+`comparator_offsets.txt`. The bench then calibrates 200 mismatch draws in all twelve states with
+that noise, and takes each draw's worst residual at the comparator. The receive benches send
+Manchester bits at 1 Mbit/s and read each chip from the data comparator's decision at its last
+clock edge; they also print the chain output's eye at those decisions (`eye_mv`). The slicer bench
+withholds its thresholds when a comparator fails its 1 mV overdrive run or toggles near its
+threshold.
 
-The CI run of commit 667cfd4 ended with `majnull_core` SIGNOFF PASS and `majnull` SIGNOFF OPEN,
-so CI passed, in 43 minutes (see CPU time), and every run in it finished. The rows that failed are
-all in `signoff/pending`:
-gain_43db and the four threshold rows, each with three recorded attempts in Design failures.
-Every planted fault was caught: the pga6 shunt by pga_step_6db, the early comparator read by
-logic_bench, PGA6's halved trim resistor by offset_at_comparator (5.45 mV at fast_hot sample 1 with it, against 4.06 mV without; at tt it stayed inside the row), and the short trim
-resistor by the core's LVS.
+The CI run of commit 61044e5, in a fresh clone with an empty HOME on eight cores, ended with
+`majnull_core` SIGNOFF PASS and `majnull` SIGNOFF OPEN, so CI passed, in 42 minutes (2,514 s), and
+every run in it finished. Everything that failed is in `signoff/pending`: gain_43db and the four
+threshold rows, each with three recorded attempts in Design failures, and one planted fault. The
+pga6 shunt was caught by pga_step_6db, the early comparator read by logic_bench and the short trim
+resistor by the core's LVS. The 3 dB stage's halved trim resistor was not caught: it moved
+offset_at_comparator to 3.68 to 4.47 mV, against 3.50 to 4.29 mV without it.
 
-`signoff run --release` on the same commit gave SIGNOFF PASS for `signoff/majnull_core.toml` and
+`signoff run --release` on commit 667cfd4 gave SIGNOFF PASS for `signoff/majnull_core.toml` and
 SIGNOFF FAIL for `signoff/majnull.toml`: under the release bars nothing may be open, and
 gain_43db and the four threshold rows stay open (spec 27 of 32 items; every fault caught). They
 can stand at a release only once the locked rows mark them out of reach; their best figures and
